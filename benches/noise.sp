@@ -1,0 +1,54 @@
+CITOB output noise, 100 Hz to 1 MHz
+* ----------------------------------------------------------------------------
+* noise.sp  Integrated output noise and its sources
+* ----------------------------------------------------------------------------
+.include ../circuits/citob_analog.spice
+.param vdd=1.8
+
+* ---- Supplies and references ----
+VDD     VDD     0       {vdd}
+VMID    MID     0       {vdd/2}
+RVCM    MID     VCM     5k
+VREF    REFSUP  0       {vdd}
+IREF    REFSUP  IREF    10u
+VLOAD   LOADMID 0       {vdd/2}
+
+* ---- Enables, static ----
+VBEN    BIAS_EN 0       {vdd}
+VAEN    AMP_EN  0       {vdd}
+VOEN    OUT_EN  0       {vdd}
+VPD     PD      0       0
+
+* ---- Signal and load ----
+VIN     INSRC   0       {vdd/2} ac 1
+RIN     INSRC   IN      100
+RL      OUT     LOADMID 10k
+CL      OUT     0       20p
+
+XDUT    VDD 0 IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+
+* KLU gives wrong .noise results, so the sparse solver is used here.
+.options sparse
+
+.control
+set noaskquit
+noise v(out) vin dec 20 100 1meg 1
+setplot noise2
+
+* Shares of the main device groups, uV rms
+let pair  = sqrt(onoise_total.m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
+let sinks = sqrt(onoise_total.m.xdut.xcore.xms1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xms2.msky130_fd_pr__nfet_01v8^2)
+let loads = sqrt(onoise_total.m.xdut.xcore.xml1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xml2.msky130_fd_pr__pfet_01v8_lvt^2)
+let tail  = onoise_total.m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8
+let bias  = onoise_total.m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8
+let rest  = sqrt(onoise_total^2 - pair^2 - sinks^2 - loads^2 - tail^2 - bias^2)
+let vn_pair_uv  = 1e6*pair
+let vn_sinks_uv = 1e6*sinks
+let vn_loads_uv = 1e6*loads
+let vn_tail_uv  = 1e6*tail
+let vn_bias_uv  = 1e6*bias
+let vn_rest_uv  = 1e6*rest
+let vn_uv       = 1e6*onoise_total
+print vn_uv vn_pair_uv vn_sinks_uv vn_loads_uv vn_tail_uv vn_bias_uv vn_rest_uv
+.endc
+.end

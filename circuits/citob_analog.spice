@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* citob_analog.spice  CITOB analog blocks with enable drivers
+* ----------------------------------------------------------------------------
+
+.subckt citob_analog VDD VSS IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N
+
+* ---- Enable drivers ----
+* Each enable is inverted once for its low-active copy and again for the
+* high-active one, so the blocks never load the sequencer's buffers directly.
+XIBB    BIAS_EN  VSS VSS VDD VDD BIAS_ENB  sky130_fd_sc_hd__inv_2
+XIBI    BIAS_ENB VSS VSS VDD VDD BIAS_ENI  sky130_fd_sc_hd__inv_2
+XIAB    AMP_EN   VSS VSS VDD VDD AMP_ENB   sky130_fd_sc_hd__inv_2
+XIAI    AMP_ENB  VSS VSS VDD VDD AMP_ENI   sky130_fd_sc_hd__inv_2
+XIOB    OUT_EN   VSS VSS VDD VDD OUT_ENB   sky130_fd_sc_hd__inv_2
+XIOI    OUT_ENB  VSS VSS VDD VDD OUT_ENI   sky130_fd_sc_hd__inv_2
+XIPD    PD       VSS VSS VDD VDD PDI       sky130_fd_sc_hd__buf_2
+
+* ---- Blocks ----
+XBIAS   VDD VSS IREF BIAS_ENI BIAS_ENB VBP VCP VCN VBN citob_bias
+XCORE   VDD VSS VCM INM OUT VBP VCP VCN VBN AMP_ENI AMP_ENB OUT_ENI OUT_ENB citob_core
+XFB     IN INM OUT VDD VSS OUT_ENI OUT_ENB citob_fb
+XPOR    VDD VSS PDI POR_N citob_por
+
+* ---- Wire estimates ----
+* About 0.1 fF/um of metal over the planned routes between the blocks.
+CWVBP   VBP  VDD  20f
+CWVCP   VCP  VDD  20f
+CWVCN   VCN  VSS  20f
+CWVBN   VBN  VSS  20f
+CWINM   INM  VSS  15f
+CWOUT   OUT  VSS  50f
+CWIN    IN   VSS  15f
+CWVCM   VCM  VSS  15f
+
+.ends citob_analog

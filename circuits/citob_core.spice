@@ -1,0 +1,77 @@
+* ----------------------------------------------------------------------------
+* citob_core.spice  Folded-cascode class-AB amplifier core
+* ----------------------------------------------------------------------------
+
+.subckt citob_core VDD VSS INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB
+
+* ---- Input stage ----
+* The pair runs in weak inversion (W/L 400) with its well on the common
+* source, so VSG stays near 0.6 V and the tail keeps its headroom at ss_cold.
+XMTSW   TS    AMP_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMT     CS    VBP   TS    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+XM1     FL    INM   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+XM2     FR    INP   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+
+* ---- Folding sinks and NMOS cascodes ----
+* Sinks are 120 um2 at L = 2 um for flicker noise and offset.
+XMS1    FL    VBN   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=2    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
+XMS2    FR    VBN   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=2    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
+XMNSW   NS    AMP_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMC1    L2    VCN   FL    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMC2    NG    VCN   FR    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+
+* ---- Cascoded PMOS load ----
+* LVT top devices keep the mirror node L1 high enough for the floating
+* source below it at ss_cold.
+XML1    PL    L1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
+XML2    PR    L1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
+XMLC1   L1    VCP   PL    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+XMLC2   PG    VCP   PR    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+
+* ---- Floating current source, left branch ----
+XMFPL   L2F   VAP   L1    L1    sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMFNL   L1    VAN   L2F   VSS   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5        ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWFL   L2F   OUT_EN L2   VSS   sky130_fd_pr__nfet_01v8     w=6   l=0.15       ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---- Class-AB control, right branch ----
+XMFP    NGF   VAP   PG    PG    sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMFN    PG    VAN   NGF   VSS   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5        ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWF    NGF   OUT_EN NG   VSS   sky130_fd_pr__nfet_01v8     w=6   l=0.15       ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---- Translinear stack, P side ----
+* Copies of header, output PMOS and floating PMOS at the floating device's
+* 7.5 uA. The output copy is 1/9 of the output PMOS, for Iq near 100 uA.
+XSHC    SP0   VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=9   l=0.15       ad=2.61 as=2.61 pd=18.58 ps=18.58
+XSP1    SP1   SP1   SP0   VDD   sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5        ad=6.38 as=6.38 pd=44.58 ps=44.58
+XSP2    VAP   VAP   SP1   SP1   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+XSPS    VAP   VBN   SPN   VSS   sky130_fd_pr__nfet_01v8     w=15  l=2          ad=4.35 as=4.35 pd=30.58 ps=30.58
+XSPSW   SPN   OUT_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.15       ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- Translinear stack, N side ----
+XSFC    SN0   VDD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSN1    SN1   SN1   SN0   VSS   sky130_fd_pr__nfet_01v8_lvt w=3   l=0.5        ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSWC    SN2   VDD   SN1   VSS   sky130_fd_pr__nfet_01v8     w=3   l=0.15       ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSN2    VAN   VAN   SN2   VSS   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5        ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSNS    VAN   VBP   SNP   VDD   sky130_fd_pr__pfet_01v8     w=30  l=1    nf=3  ad=5.8 as=5.8 pd=41.16 ps=41.16
+XSNSW   SNP   OUT_ENB VDD VDD   sky130_fd_pr__pfet_01v8     w=4   l=0.15       ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- Output stage ----
+* Sized for VDSAT under 0.17 V at the 200 uA crest, header drop included.
+XHDR    HS    OUT_ENB VDD VDD   sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
+XMOP    OUT   PG    HS    VDD   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+XMON    OUT   NG    FS    VSS   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5  nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XFTR    FS    OUT_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+
+* ---- Miller compensation ----
+XCCP    PG    RZP               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
+XRZP    RZP   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=3
+XCCN    NG    RZN               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
+XRZN    RZN   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=3
+
+* ---- Output-gate pulls ----
+XPGUP   PG    OUT_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNGDN   NG    OUT_ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAPUP   VAP   OUT_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XANDN   VAN   OUT_ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends citob_core
