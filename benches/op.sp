@@ -89,8 +89,12 @@ let sat_mv    = 1000*worst
 let crest_mv  = 1000*m16
 let trough_mv = 1000*m17
 let tail_mv   = 1000*m1
+let stack_mv  = 1000*m11
+if m12 < m11
+  let stack_mv = 1000*m12
+end
 let pg_ng_mv  = 1000*(v(xdut.xcore.pg)[1] - v(xdut.xcore.ng)[1])
 let iq_ua     = 1e6*@m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[id][1]
-print sat_mv crest_mv trough_mv tail_mv pg_ng_mv iq_ua
+print sat_mv crest_mv trough_mv tail_mv stack_mv pg_ng_mv iq_ua
 .endc
 .end
