@@ -45,3 +45,28 @@ margin there, while the load devices keep 44 mV at ss_cold.
 With the P-stack copy of the output PMOS at 1/13 of it, the output pair drew
 156 uA at tt. The copy was widened to 1/9 (W 22 um), which gives 117 uA at tt,
 75 uA at ss_cold and 162 uA at ff_hot.
+
+2 Sequencer in d_cosim
+======================
+
+2.1 Outputs unknown after a reset at time zero
+----------------------------------------------
+
+The first wrapper passed PD straight to the asynchronous reset. PD is high
+from time zero, so the reset had no edge and every output stayed unknown, and
+READY rose right after the first release in the wake bench. The wrapper now
+takes its first input sample at 1 ps, which gives the reset its edge.
+
+2.2 Double clocking through the bridge
+--------------------------------------
+
+The adc_bridge reports an unknown level between its thresholds, so a clock
+edge reached the flops as 0 to unknown to 1 and could clock them twice. The
+wrapper holds each input's last known level while the bridge reports unknown.
+
+2.3 One transient per deck
+--------------------------
+
+A second tran in a deck with d_cosim hangs ngspice, because Icarus can't be
+restarted. The wake bench therefore runs both input levels in one transient,
+with a power-down between the two wakes.
