@@ -25,6 +25,16 @@ XBIAS   VDD 0 IREF ENI ENB VBP VCP VCN VBN citob_bias
 XCORE   VDD 0 VCM INM OUTA VBP VCP VCN VBN ENI ENB ENI ENB citob_core
 XFB     IN INM OUTB VDD 0 ENI ENB citob_fb
 
+* ---- Wire estimates, as in citob_analog ----
+CWVBP   VBP     VDD     20f
+CWVCP   VCP     VDD     20f
+CWVCN   VCN     0       20f
+CWVBN   VBN     0       20f
+CWINM   INM     0       15f
+CWOUT   OUTB    0       50f
+CWIN    IN      0       15f
+CWVCM   VCM     0       15f
+
 * ---- Signal source and load, 50 pF ----
 VIN     INSRC   0       {vdd/2}
 RIN     INSRC   IN      100
