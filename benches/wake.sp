@@ -73,6 +73,8 @@ let wake_worst = 0
 let pg_worst   = 0
 let ng_worst   = 0
 let idd_worst  = 0
+let error_worst = 0
+let step_least  = 10
 let failures   = 0
 let cycle      = 0
 
@@ -111,6 +113,13 @@ while cycle < 2
       echo "Error: wake cycle $&cycle: READY fell before power-down"
       let failures = failures + 1
     end
+    if out_error > error_worst
+      let error_worst = out_error
+    end
+    meas tran out_start find v(OUT) at=$&from_time
+    if abs(out_final - out_start) < step_least
+      let step_least = abs(out_final - out_start)
+    end
     if t_ready - from_time > wake_worst
       let wake_worst = t_ready - from_time
     end
@@ -141,7 +150,11 @@ if failures = 0
   let pg_drop_mv  = pg_worst*1e3
   let ng_rise_mv  = ng_worst*1e3
   let peak_idd_ua = idd_worst*1e3
+  let ready_error_mv = error_worst*1e3
+  let out_step_mv    = step_least*1e3
   print wake_us
+  print ready_error_mv
+  print out_step_mv
   print pg_drop_mv
   print ng_rise_mv
   print peak_idd_ua

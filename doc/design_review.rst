@@ -79,7 +79,7 @@ it and the figure that the run gave.
      - medium
      - Margin set at ff_cold, loop gain at ss_hot
      - stb, every corner
-     - Phase margin 70.5 deg at ff_cold, 71.2 deg at ss_hot, least 69.3 deg
+     - Phase margin 70.4 deg at ff_cold, 71.0 deg at ss_hot, least 69.2 deg
        at ss_cold; crossover 1.7 to 2.7 MHz
    * - R8
      - Flicker of the NMOS sinks takes the whole noise margin
@@ -131,8 +131,8 @@ did not tie settling to the READY edge.
        prints the worse time. startup holds IN at VCM + 0.6 V, so OUT must
        move 0.6 V from mid-supply. Both fail with no figure when OUT settles
        more than 15 mV from VCM minus the input step
-     - wake, every corner: 7.15 us, with OUT moving 0.6 V from its power-down level in
-       each cycle
+     - wake, every corner, row wake_step: OUT moves at least 597.8 mV from its
+       power-down level (ff_hot), and wake_us is 7.15 us
    * - C2
      - READY rises while OUT is still tens of mV off, and the row still
        passes
@@ -140,4 +140,5 @@ did not tie settling to the READY edge.
      - wake and startup fail with no figure when OUT is more than 1 mV from
        its final value at the READY edge or any time after it, so wake_us is
        the READY time of a settled output
-     - wake, tt: largest error after READY 0.5 uV
+     - wake, every corner, row ready_valid: largest error at and after READY
+       1.1 uV (ss_hot)

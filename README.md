@@ -41,8 +41,8 @@ names (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the offset sigma comes from
 |-----|-------|-------|--------|---------|--------|
 | THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | -77.5 dB | ss_cold | schematic (extracted core pending) | met on schematic |
 | Output noise, 100 Hz to 1 MHz | 150 uV max | 85.7 uV | ss_hot | schematic | met |
-| Phase margin, 10 kOhm, 50 pF | 55 deg min | 69.3 deg | ss_cold | schematic (extracted core pending) | met on schematic |
-| Gain margin, 10 kOhm, 50 pF | 10 dB min | 20.4 dB | ff_hot | schematic | met |
+| Phase margin, 10 kOhm, 50 pF | 55 deg min | 69.2 deg | ss_cold | schematic (extracted core pending) | met on schematic |
+| Gain margin, 10 kOhm, 50 pF | 10 dB min | 20.3 dB | ff_hot | schematic | met |
 | Offset sigma, untrimmed | 4 mV max | 2.32 mV | tt, 30 samples | schematic | met |
 | Quiescent supply current | 400 uA max | 218 uA | tt | schematic | met |
 | Power-down supply current | 1 uA max | 0.22 uA | ff_hot | schematic | met |
@@ -50,6 +50,8 @@ names (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the offset sigma comes from
 | Start-up from zero supply, PD low and high | 10 us max | 7.15 us | ss_cold, PD high | schematic | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | -0.9996 | ff_hot | schematic | met |
 | Headroom, least VDS - VDSAT | 0 mV min | 43 mV | ss_cold | schematic | met |
+| OUT error at and after READY | 1 mV max | 0.001 mV | ss_hot | schematic | met |
+| OUT move during wake | 550 mV min | 597.8 mV | ff_hot | schematic | met |
 | THD at 1.2 Vpp, typical (stretch) | -72 dB max | -94.3 dB | tt | schematic | met |
 | THD at 1.4 Vpp (stretch) | -60 dB max | -74.9 dB | ss_hot | schematic | met |
 | Model against transistors | 6 dB max | none | | | not built |
@@ -57,7 +59,9 @@ names (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the offset sigma comes from
 | Core area (reported) | none | none | | | no layout yet |
 
 The rows that are not built yet stand in `signoff/pending`, so the run ends
-`SIGNOFF OPEN`. The whole run took 2 min 40 s of wall time on 8 cores.
+`SIGNOFF OPEN`. The whole run took 2 min 47 s of wall time on 8 cores, and
+the last two rows, added after it, come from `signoff sim signoff/citob.toml
+wake` at the five corners.
 
 ## 2 Use
 
