@@ -2,30 +2,11 @@ CITOB output noise, 100 Hz to 1 MHz
 * ----------------------------------------------------------------------------
 * noise.sp  Integrated output noise and its sources
 * ----------------------------------------------------------------------------
-.include ../circuits/citob_analog.spice
+.include analog_fixture.inc
 .param vdd=1.8
 
-* ---- Supplies and references ----
-VDD     VDD     0       {vdd}
-VMID    MID     0       {vdd/2}
-RVCM    MID     VCM     5k
-VREF    REFSUP  0       {vdd}
-IREF    REFSUP  IREF    10u
-VLOAD   LOADMID 0       {vdd/2}
-
-* ---- Enables, static ----
-VBEN    BIAS_EN 0       {vdd}
-VAEN    AMP_EN  0       {vdd}
-VOEN    OUT_EN  0       {vdd}
-VPD     PD      0       0
-
-* ---- Signal and load ----
+* ---- Signal ----
 VIN     INSRC   0       {vdd/2} ac 1
-RIN     INSRC   IN      100
-RL      OUT     LOADMID 10k
-CL      OUT     0       20p
-
-XDUT    VDD 0 IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
 
 * KLU gives wrong .noise results, so the sparse solver is used here.
 .options sparse

@@ -2,30 +2,11 @@ CITOB operating point and headroom
 * ----------------------------------------------------------------------------
 * op.sp  Saturation margins at rest and at the swing ends
 * ----------------------------------------------------------------------------
-.include ../circuits/citob_analog.spice
+.include analog_fixture.inc
 .param vdd=1.8
 
-* ---- Supplies and references ----
-VDD     VDD     0       {vdd}
-VMID    MID     0       {vdd/2}
-RVCM    MID     VCM     5k
-VREF    REFSUP  0       {vdd}
-IREF    REFSUP  IREF    10u
-VLOAD   LOADMID 0       {vdd/2}
-
-* ---- Enables, static ----
-VBEN    BIAS_EN 0       {vdd}
-VAEN    AMP_EN  0       {vdd}
-VOEN    OUT_EN  0       {vdd}
-VPD     PD      0       0
-
-* ---- Signal and load ----
+* ---- Signal ----
 VIN     INSRC   0       {vdd/2}
-RIN     INSRC   IN      100
-RL      OUT     LOADMID 10k
-CL      OUT     0       20p
-
-XDUT    VDD 0 IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
 
 * ---- Saved device quantities ----
 .save @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat]

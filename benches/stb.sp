@@ -65,10 +65,8 @@ meas ac phase_ugf find tph at=ugf_hz
 meas ac f180_hz when tph=-180
 meas ac t180_db find tdb at=f180_hz
 meas ac t30k_db find tdb at=30e3
-meas ac tdc_db find tdb at=1e3
 let pm_deg = 180 + phase_ugf
 let gm_db  = -t180_db
-let ugf_mhz = ugf_hz/1e6
-print pm_deg gm_db t30k_db ugf_mhz
+print pm_deg gm_db t30k_db
 .endc
 .end

@@ -2,31 +2,12 @@ CITOB harmonic distortion at 10 kHz
 * ----------------------------------------------------------------------------
 * thd.sp  THD by fourier over the last whole period
 * ----------------------------------------------------------------------------
-.include ../circuits/citob_analog.spice
+.include analog_fixture.inc
 .param vdd=1.8
 .param vpp=1.2
 
-* ---- Supplies and references ----
-VDD     VDD     0       {vdd}
-VMID    MID     0       {vdd/2}
-RVCM    MID     VCM     5k
-VREF    REFSUP  0       {vdd}
-IREF    REFSUP  IREF    10u
-VLOAD   LOADMID 0       {vdd/2}
-
-* ---- Enables, static ----
-VBEN    BIAS_EN 0       {vdd}
-VAEN    AMP_EN  0       {vdd}
-VOEN    OUT_EN  0       {vdd}
-VPD     PD      0       0
-
-* ---- Signal and load ----
+* ---- Signal ----
 VIN     INSRC   0       sin({vdd/2} {vpp/2} 10k)
-RIN     INSRC   IN      100
-RL      OUT     LOADMID 10k
-CL      OUT     0       20p
-
-XDUT    VDD 0 IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
 
 .save v(out) v(in)
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13

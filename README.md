@@ -85,7 +85,7 @@ The project needs these tools on the path:
 |------|----------|
 | `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob (the levels above) |
 | `rtl/` | citob_seq and its d_cosim wrapper |
-| `benches/` | One ngspice testbench for each figure, run by `signoff` |
+| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_fixture.inc) |
 | `benches/char/` | Characterisation decks of citob_por and citob_fb, run by hand |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/faults/` | Planted faults, each a patch that the sign-off applies to a copy |
