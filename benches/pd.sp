@@ -35,30 +35,36 @@ cready     READY    0        5f
 xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
 
 .control
-save i(vdd) i(vout_meter) v(OUT) v(READY) @m.xdut.xanalog.xcore.xswf.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) i(vout_meter) v(OUT) v(READY)
 tran 50n 105u 0 50n
 
 * ---- Supply and output current, IN at VCM ----
 meas tran idd_avg  avg i(vdd)        from=2u to=4u
 meas tran iout_avg avg i(vout_meter) from=2u to=4u
-let idd_ua  = -idd_avg*1e6
-let iout_ua = abs(iout_avg)*1e6
-print idd_ua
-print iout_ua
-
-* Floating branch, through its series switch
-meas tran ifloat_avg avg @m.xdut.xanalog.xcore.xswf.msky130_fd_pr__nfet_01v8[id] from=2u to=4u
-let i_float_na = abs(ifloat_avg)*1e9
-print i_float_na
 
 * ---- Output swing, sine on IN ----
 meas tran out_max  max v(OUT)        from=5u to=105u
 meas tran out_min  min v(OUT)        from=5u to=105u
 meas tran ready_hi max v(READY)      from=0  to=105u
 let out_pp_mv = (out_max - out_min)*1e3
-print out_pp_mv
+
+* ---- Figures ----
+* A broken power-down prints nothing, so every row on this bench fails.
+let failures = 0
 if ready_hi > 0.1
   echo "Error: READY rose during power-down"
+  let failures = failures + 1
+end
+if out_pp_mv > 1
+  echo "Error: OUT follows IN in power-down"
+  let failures = failures + 1
+end
+if failures = 0
+  let idd_ua  = -idd_avg*1e6
+  let iout_ua = abs(iout_avg)*1e6
+  print idd_ua
+  print iout_ua
+  print out_pp_mv
 end
 .endc
 

@@ -5,7 +5,7 @@
 .subckt citob VDD VSS IN OUT VCM IREF CLK PD READY
 
 * ---- Analog blocks ----
-xanalog     VDD VSS IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+xanalog     VDD VSS IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
 
 * ---- Clock gate ----
 * GCLK stays low while PD is high, so the flops see no edge in power-down.

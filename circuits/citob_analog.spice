@@ -2,7 +2,10 @@
 * citob_analog.spice  CITOB analog blocks with enable drivers
 * ----------------------------------------------------------------------------
 
-.subckt citob_analog VDD VSS IN OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N
+.subckt citob_analog VDD VSS IN OUT CORE_OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N
+
+* CORE_OUT is the core's output and OUT the pad node with Rf. The level
+* above ties them, and the loop-gain bench breaks the loop between them.
 
 * ---- Enable drivers ----
 * Each enable is inverted once for its low-active copy and again for the
@@ -17,7 +20,7 @@ XIPD    PD       VSS VSS VDD VDD PDI       sky130_fd_sc_hd__buf_2
 
 * ---- Blocks ----
 XBIAS   VDD VSS IREF BIAS_ENI BIAS_ENB VBP VCP VCN VBN citob_bias
-XCORE   VDD VSS VCM INM OUT VBP VCP VCN VBN AMP_ENI AMP_ENB OUT_ENI OUT_ENB citob_core
+XCORE   VDD VSS VCM INM CORE_OUT VBP VCP VCN VBN AMP_ENI AMP_ENB OUT_ENI OUT_ENB citob_core
 XFB     IN INM OUT VDD VSS OUT_ENI OUT_ENB citob_fb
 XPOR    VDD VSS PDI POR_N citob_por
 
