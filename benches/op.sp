@@ -49,9 +49,11 @@ let m10 = vecmin(@m.xdut.xcore.xmlc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xco
 let m11 = vecmin(@m.xdut.xcore.xsps.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xsps.msky130_fd_pr__nfet_01v8[vdsat])
 let m12 = vecmin(@m.xdut.xcore.xsns.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xsns.msky130_fd_pr__pfet_01v8[vdsat])
 
-* Right cascode and output pair at rest only, since at a swing end the
-* device that hands over to its partner leaves saturation by design.
-let m13 = @m.xdut.xcore.xmlc2.msky130_fd_pr__pfet_01v8[vds][1] - @m.xdut.xcore.xmlc2.msky130_fd_pr__pfet_01v8[vdsat][1]
+* Right cascode at every point, since PG rises towards VDD at the trough
+let m13 = vecmin(@m.xdut.xcore.xmlc2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xmlc2.msky130_fd_pr__pfet_01v8[vdsat])
+
+* Output pair at rest only, since at a swing end the device that hands
+* over to its partner leaves saturation by design.
 let m14 = @m.xdut.xcore.xmop.msky130_fd_pr__pfet_01v8_lvt[vds][1] - @m.xdut.xcore.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat][1]
 let m15 = @m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[vds][1] - @m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[vdsat][1]
 

@@ -40,9 +40,10 @@ XSWF    NGF   OUT_EN NG   VSS   sky130_fd_pr__nfet_01v8     w=6   l=0.15       a
 
 * ---- Translinear stack, P side ----
 * Copies of header, output PMOS and floating PMOS at the floating device's
-* 7.5 uA. The output copy is 1/9 of the output PMOS, for Iq near 100 uA.
-XSHC    SP0   VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=9   l=0.15       ad=2.61 as=2.61 pd=18.58 ps=18.58
-XSP1    SP1   SP1   SP0   VDD   sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5        ad=6.38 as=6.38 pd=44.58 ps=44.58
+* 7.5 uA. The header and output copies are 1/9 of their devices at the same
+* L, so Iq tracks the output PMOS.
+XSHC    SP0   VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13.5 l=0.15 nf=2  ad=2.936 as=2.936 pd=21.12 ps=21.12
+XSP1    SP1   SP1   SP0   VDD   sky130_fd_pr__pfet_01v8_lvt w=44  l=1    nf=4  ad=7.975 as=7.975 pd=56.45 ps=56.45
 XSP2    VAP   VAP   SP1   SP1   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 XSPS    VAP   VBN   SPN   VSS   sky130_fd_pr__nfet_01v8     w=15  l=2          ad=4.35 as=4.35 pd=30.58 ps=30.58
 XSPSW   SPN   OUT_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.15       ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,9 +57,14 @@ XSNS    VAN   VBP   SNP   VDD   sky130_fd_pr__pfet_01v8     w=30  l=1    nf=3  a
 XSNSW   SNP   OUT_ENB VDD VDD   sky130_fd_pr__pfet_01v8     w=4   l=0.15       ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Output stage ----
-* Sized for VDSAT under 0.17 V at the 200 uA crest, header drop included.
-XHDR    HS    OUT_ENB VDD VDD   sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
-XMOP    OUT   PG    HS    VDD   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+* Sized for VDSAT under 0.17 V at the 200 uA crest, with the header
+* dropping 5 mV or less there.
+* The output PMOS runs at L = 1 um, where the LVT threshold sits about
+* 55 mV higher than at 0.5 um, so PG rests lower. With a fast PMOS at 85 C
+* and 1.62 V this keeps the right cascode saturated at rest and at the
+* trough, which otherwise sets HD2.
+XHDR    HS    OUT_ENB VDD VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+XMOP    OUT   PG    HS    VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=40 ad=59.45 as=59.45 pd=421.89 ps=421.89
 XMON    OUT   NG    FS    VSS   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5  nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XFTR    FS    OUT_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 

@@ -18,11 +18,12 @@ xrf4  rf3  rf_end  VSS sky130_fd_pr__res_high_po w=2.85 l=42.58
 
 * ---- Switches at INM ----
 * With VGS = VDD - VCM the switches have about 0.1 V of overdrive at
-* ss_cold, and W is set for 110 Ohm there. The signal current moves their
-* resistances in opposite directions, which gives a second harmonic that
-* falls as the square of ron.
-xswin rin_end VDD    INM VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xswf  rf_end  OUT_EN INM VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* ss_cold. The signal current moves their resistances in opposite
+* directions, which gives a second harmonic that falls as the square of ron.
+* W is set for about 55 Ohm with slow NMOS when cold, because at 110 Ohm the
+* switches alone held THD near -72 dB there with low passives.
+xswin rin_end VDD    INM VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=8 ad=39.15 as=39.15 pd=272.61 ps=272.61
+xswf  rf_end  OUT_EN INM VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=8 ad=39.15 as=39.15 pd=272.61 ps=272.61
 
 * OUT_ENB is left open. A PMOS in parallel would see VSG = VCM, below its
 * threshold with body effect at ss_cold.

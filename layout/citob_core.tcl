@@ -32,19 +32,19 @@ set lanes {
     0.8  {VSS}
     0.6  {PG}
     0.4  {VAP}
-    0.4  {INP PL SN0}
-    0.4  {INM RZP}
-    0.8  {CS L1 SPN FS}
-    0.4  {VCP SN2}
-    0.4  {AMP_ENB AMP_EN PR SN1}
-    0.4  {FR L2F SP0}
+    0.4  {INP VCN SN0}
+    0.4  {INM PR L2F RZP}
+    0.8  {CS AMP_EN VBN FS}
+    0.4  {VCP NGF SPN SN2}
+    0.4  {AMP_ENB L1 SN1}
+    0.4  {FR SP0}
     0.4  {OUT_ENB}
     1.2  {VBP OUT}
-    0.8  {VBN SNP HS}
+    0.8  {SNP HS}
     0.4  {FL L2 RZN}
     0.4  {OUT_EN}
     0.4  {VAN}
-    0.4  {TS NS VCN NGF SP1}
+    0.4  {TS PL NS SP1}
     0.8  {VDD}
     0.6  {NG}
 }
@@ -93,49 +93,65 @@ set vss_rail    [expr {$rail / 2.0}]
 
 # ---- Straps and drops ----
 # Each strap is {y net via1_x_list}. The drops of a device take the metal3
-# grid points inside its slot in turn, one net after another.
+# grid points inside its slot in turn, one net after another. The row's
+# rail net also drops on the rail side of any drop that ends far enough
+# from the rail, so it needs a point of its own only where one is spare.
 proc wire {row slot_left slot_right straps} {
     global grid strap via1_size via2_size drop track taps vdd_rail vss_rail
     set offset   [expr {$row eq "P" ? 0.0 : $grid / 2.0}]
     set rail_net [expr {$row eq "P" ? "VDD" : "VSS"}]
     set rail_y   [expr {$row eq "P" ? $vdd_rail : $vss_rail}]
+    set toward   [expr {$row eq "P" ? -1 : 1}]
     set left     [expr {$slot_left + 0.15}]
     set right    [expr {$slot_right - 0.15}]
 
-    set nets {}
+    set all {}
     foreach item $straps {
         lassign $item y net vias
         rect metal2 $left [expr {$y - $strap / 2.0}] $right [expr {$y + $strap / 2.0}]
         foreach x $vias {cut via1 $x $y $via1_size}
-        if {$net ni $nets} {lappend nets $net}
+        if {$net ni $all} {lappend all $net}
         lappend levels($net) $y
     }
+    set nets [lsearch -all -inline -exact -not $all $rail_net]
 
     set first [expr {int(ceil(($left + $via2_size / 2.0 - $offset) / $grid))}]
     set points {}
     for {set k $first} {$k * $grid + $offset <= $right - $via2_size / 2.0} {incr k} {
         lappend points [expr {$k * $grid + $offset}]
     }
-    if {[llength $points] < [llength $nets]} {
+    if {[llength $points] < max([llength $nets], 1)} {
         error "slot $slot_left..$slot_right holds [llength $points] drops for [llength $nets] nets"
     }
 
+    set cycle [expr {[llength $points] >= [llength $all] ? $all : $nets}]
     set n 0
     foreach x $points {
-        set net [lindex $nets [expr {$n % [llength $nets]}]]
+        set foot($x) 1e9
+        set net [lindex $cycle [expr {$n % [llength $cycle]}]]
         incr n
-        set ends $levels($net)
-        if {$net eq $rail_net} {
-            lappend ends $rail_y
-        } else {
-            lappend ends $track($net)
-            cut via2 $x $track($net) $via2_size
-            lappend taps($net) $x
-        }
+        if {$net eq $rail_net} continue
+        set ends [concat $levels($net) $track($net)]
+        cut via2 $x $track($net) $via2_size
+        lappend taps($net) $x
         rect metal3 [expr {$x - $drop / 2.0}] [expr {[tcl::mathfunc::min {*}$ends] - $via2_size / 2.0}] \
                     [expr {$x + $drop / 2.0}] [expr {[tcl::mathfunc::max {*}$ends] + $via2_size / 2.0}]
         foreach y $levels($net) {cut via2 $x $y $via2_size}
+        set foot($x) [tcl::mathfunc::min {*}[lmap y $levels($net) {expr {$toward * $y}}]]
     }
+
+    if {![info exists levels($rail_net)]} return
+    set ends [concat $levels($rail_net) $rail_y]
+    set reach [tcl::mathfunc::max {*}[lmap y $levels($rail_net) {expr {$toward * $y}}]]
+    set count 0
+    foreach x $points {
+        if {$foot($x) - $reach < $via2_size + 0.3} continue
+        rect metal3 [expr {$x - $drop / 2.0}] [expr {[tcl::mathfunc::min {*}$ends] - $via2_size / 2.0}] \
+                    [expr {$x + $drop / 2.0}] [expr {[tcl::mathfunc::max {*}$ends] + $via2_size / 2.0}]
+        foreach y $levels($rail_net) {cut via2 $x $y $via2_size}
+        incr count
+    }
+    if {!$count} {error "slot $slot_left..$slot_right leaves no drop for $rail_net"}
 }
 
 # Points every step or so across a span, inset by margin
@@ -155,7 +171,9 @@ proc spread {from to margin step} {
 # ---- Transistor ----
 # Sizes as in the schematic: total width, length and fingers. The gate is
 # strapped on the channel side and the ring on the rail side. In abutted
-# groups the wells touch, so one well and one ring line serve them all.
+# groups the wells touch, so one well and one ring line serve them all. A
+# PMOS group is set 0.7 um further from its neighbours, which keeps its
+# well 1.4 um from theirs.
 proc fet {row name model w l nf drain gate source body {mode slot}} {
     global cursor p_ring n_ring p_depth n_depth grid via1_size
     set pmos        [string match *pfet* $model]
@@ -169,8 +187,11 @@ proc fet {row name model w l nf drain gate source body {mode slot}} {
         error "$name: $finger um fingers reach into the channel, draw more of them"
     }
 
+    set rail_net [expr {$row eq "P" ? "VDD" : "VSS"}]
     set nets {}
-    foreach net [list $gate $source $drain $body] {if {$net ni $nets} {lappend nets $net}}
+    foreach net [list $gate $source $drain $body] {
+        if {$net ni $nets && $net ne $rail_net} {lappend nets $net}
+    }
     if {$mode eq "abut"} {
         set slot $width
     } else {
@@ -244,6 +265,103 @@ proc fet {row name model w l nf drain gate source body {mode slot}} {
     set cursor [expr {$cursor + $slot}]
 }
 
+# ---- Common-centroid group ----
+# Units of one width and length, each on its own diffusion, in one guard
+# ring. The pattern names a device per unit, and "-" a dummy on the body.
+# Every device is listed with its drain and source, and the units of the
+# right half are mirrored so that each device carries current both ways.
+proc centroid {row name model w l gate body pattern devices} {
+    global cursor p_ring n_ring p_depth n_depth grid via1_size
+    set pmos        [string match *pfet* $model]
+    set count       [llength $pattern]
+    set half_finger [expr {$w / 2.0}]
+    set ring        [expr {$half_finger + ($pmos ? 0.83 : 0.785)}]
+    set pitch       [expr {$l + 0.29}]
+    set unit_pitch  [expr {$pitch + 0.57}]
+    set half_span   [expr {(($count - 1) * $unit_pitch + $pitch) / 2.0 + 0.57}]
+    set width       [expr {2.0 * ($half_span + 0.265)}]
+    if {2.0 * $ring + 0.35 > ($row eq "P" ? $p_depth : $n_depth)} {
+        error "$name: $w um units reach into the channel"
+    }
+
+    set levels {}
+    foreach {device terminals} $devices {lappend levels {*}$terminals}
+    set nets [lsearch -all -inline -exact -not [lsort -unique [concat $gate $body $levels]] \
+                  [expr {$row eq "P" ? "VDD" : "VSS"}]]
+    set step [expr {($w - 1.0) / max([llength $levels] - 1, 1)}]
+    if {$step < 0.5} {error "$name: $w um units hold no [llength $levels] straps"}
+
+    set slot [expr {max($width + 1.4, [llength $nets] * $grid + 0.7)}]
+    set cx [expr {$cursor + $slot / 2.0}]
+    if {$row eq "P"} {
+        set side -1
+        set cy [expr {$p_ring - $ring}]
+        set ring_vias {viagt 100}
+    } else {
+        set side 1
+        set cy [expr {$n_ring + $ring}]
+        set ring_vias {viagb 100}
+    }
+
+    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
+    magic::gencell sky130::$model $name w $w l $l nf $count m 1 doverlap 0 guard 1 {*}$ring_vias
+    lassign [bounds $name] x0 y0 x1 y1
+    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01 ||
+        abs($x1 - $x0 - $width) > 0.01 || abs($y1 - $y0 - 2.0 * ($ring + 0.265)) > 0.01} {
+        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
+    }
+
+    # Strap heights, drain and source of each device in turn
+    set y [expr {$cy + $side * ($half_finger - 0.5)}]
+    foreach net $levels {
+        set level($net) $y
+        set vias($net) {}
+        set y [expr {$y - $side * $step}]
+    }
+
+    # Units
+    set first {}
+    for {set i 0} {$i < $count} {incr i} {
+        set device [lindex $pattern $i]
+        set x [expr {$cx + ($i - ($count - 1) / 2.0) * $unit_pitch}]
+        set left  [expr {$x - $pitch / 2.0}]
+        set right [expr {$x + $pitch / 2.0}]
+        if {$device eq "-"} {
+            # Gate pads, stripes and ring joined on metal1
+            rect metal1 [expr {$left - 0.115}] [expr {$cy + $side * ($half_finger + 0.39)}] \
+                        [expr {$right + 0.115}] [expr {$cy - $side * $ring}]
+            continue
+        }
+        if {$first eq ""} {set first $x}
+        set last $x
+        lassign [dict get $devices $device] drain source
+        if {2 * $i < $count - 1} {
+            lappend vias($drain) $left
+            lappend vias($source) $right
+        } else {
+            lappend vias($source) $left
+            lappend vias($drain) $right
+        }
+    }
+
+    # Gate bars over the active units only, clear of the dummies
+    set bar0 [expr {$first - 0.23}]
+    set barN [expr {$last + 0.23}]
+    rect metal1 $bar0 [expr {$cy + $side * ($half_finger + 0.21)}] $barN [expr {$cy + $side * ($ring + 0.35)}]
+    rect metal1 $bar0 [expr {$cy - $side * ($half_finger + 0.21)}] $barN [expr {$cy - $side * ($half_finger + 0.39)}]
+    set gate_y [expr {$cy + $side * ($half_finger + 0.21 + $ring + 0.35) / 2.0}]
+
+    rect metal1 [expr {$cx - $half_span + 0.1}] [expr {$cy - $side * ($ring - 0.115)}] \
+                [expr {$cx + $half_span - 0.1}] [expr {$cy - $side * ($ring + 0.35)}]
+    set body_y [expr {$cy - $side * ($ring + 0.12)}]
+
+    set straps [list [list $gate_y $gate [spread $bar0 $barN [expr {$via1_size / 2.0}] 1.0]]]
+    foreach net $levels {lappend straps [list $level($net) $net $vias($net)]}
+    lappend straps [list $body_y $body [spread [expr {$cx - $half_span}] [expr {$cx + $half_span}] 0.35 1.2]]
+    wire $row $cursor [expr {$cursor + $slot}] $straps
+    set cursor [expr {$cursor + $slot}]
+}
+
 # ---- Poly resistor ----
 proc resistor {row name model l top bottom body} {
     global cursor n_ring grid via1_size
@@ -251,7 +369,7 @@ proc resistor {row name model l top bottom body} {
     set ring      [expr {$l / 2.0 + 2.645}]
     set pad       [expr {$l / 2.0 + 1.0}]
     set width     [expr {2.0 * ($half_span + 0.265)}]
-    set slot      [expr {max($width + 1.4, 3 * $grid + 0.7)}]
+    set slot      [expr {max($width + 1.4, ($body eq "VSS" ? 2 : 3) * $grid + 0.7)}]
     set cx        [expr {$cursor + $slot / 2.0}]
     set cy        [expr {$n_ring + $ring}]
 
@@ -305,77 +423,85 @@ set cursor 4.0
 # Input pair, common centroid with dummies, in one well on CS
 # The dummies sit wholly on CS, because a VDD terminal inside the CS well
 # would forward-bias its junction.
-fet P XDUML  sky130_fd_pr__pfet_01v8_lvt  20  0.5  2   CS  CS  CS  CS  abut
-fet P XM1A   sky130_fd_pr__pfet_01v8_lvt 100  0.5 10   FL  INM CS  CS  abut
-fet P XM2A   sky130_fd_pr__pfet_01v8_lvt 100  0.5 10   FR  INP CS  CS  abut
-fet P XM2B   sky130_fd_pr__pfet_01v8_lvt 100  0.5 10   FR  INP CS  CS  abut
-fet P XM1B   sky130_fd_pr__pfet_01v8_lvt 100  0.5 10   FL  INM CS  CS  abut
-fet P XDUMR  sky130_fd_pr__pfet_01v8_lvt  20  0.5  2   CS  CS  CS  CS  abut
+fet P XDUML  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   CS  CS  CS  CS  abut
+fet P XM1A   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FL  INM CS  CS  abut
+fet P XM2A   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FR  INP CS  CS  abut
+fet P XM2B   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FR  INP CS  CS  abut
+fet P XM1B   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FL  INM CS  CS  abut
+fet P XDUMR  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   CS  CS  CS  CS  abut
 set cursor [expr {$cursor + 0.7}]
 
-# Cascoded loads
-fet P XML1   sky130_fd_pr__pfet_01v8_lvt 100  1   10   PL  L1  VDD VDD
-fet P XML2   sky130_fd_pr__pfet_01v8_lvt 100  1   10   PR  L1  VDD VDD
-fet P XMLC1  sky130_fd_pr__pfet_01v8     120  0.5 12   L1  VCP PL  VDD
-fet P XMLC2  sky130_fd_pr__pfet_01v8     120  0.5 12   PG  VCP PR  VDD
+# Load cascodes
+set cursor [expr {$cursor + 0.7}]
+fet P XMLC1  sky130_fd_pr__pfet_01v8      120  0.5  12   L1  VCP PL  VDD abut
+fet P XMLC2  sky130_fd_pr__pfet_01v8      120  0.5  12   PG  VCP PR  VDD abut
+set cursor [expr {$cursor + 0.7}]
 
 # Floating sources, P halves
-fet P XMFPL  sky130_fd_pr__pfet_01v8_lvt  20  0.5  2   L2F VAP L1  L1
-fet P XMFP   sky130_fd_pr__pfet_01v8_lvt  20  0.5  2   NGF VAP PG  PG
+# Each body is its own source, so the two need separate wells.
+fet P XMFPL  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   L2F VAP L1  L1
+fet P XMFP   sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   NGF VAP PG  PG
 
 # Gate pulls and the N stack's source
-fet P XPGUP  sky130_fd_pr__pfet_01v8       2  0.15 1   PG  OUT_EN  VDD VDD
-fet P XAPUP  sky130_fd_pr__pfet_01v8       1  0.15 1   VAP OUT_EN  VDD VDD
-fet P XSNSW  sky130_fd_pr__pfet_01v8       4  0.15 1   SNP OUT_ENB VDD VDD
-fet P XSNS   sky130_fd_pr__pfet_01v8      30  1    3   VAN VBP SNP VDD
+fet P XPGUP  sky130_fd_pr__pfet_01v8        2  0.15  1   PG  OUT_EN VDD VDD
+fet P XAPUP  sky130_fd_pr__pfet_01v8        1  0.15  1   VAP OUT_EN VDD VDD
+fet P XSNSW  sky130_fd_pr__pfet_01v8        4  0.15  1   SNP OUT_ENB VDD VDD
+fet P XSNS   sky130_fd_pr__pfet_01v8       30  1     3   VAN VBP SNP VDD
 
 # Translinear stack, P side, beside the devices it copies
-# XSP1 is drawn as two fingers to keep the row height.
-fet P XSP2   sky130_fd_pr__pfet_01v8_lvt  20  0.5  2   VAP VAP SP1 SP1
-fet P XSP1   sky130_fd_pr__pfet_01v8_lvt  22  0.5  2   SP1 SP1 SP0 VDD
-fet P XSHC   sky130_fd_pr__pfet_01v8       9  0.15 1   SP0 VSS VDD VDD
+# XSHC is drawn as two fingers to keep the row height.
+fet P XSP2   sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   VAP VAP SP1 SP1
+fet P XSHC   sky130_fd_pr__pfet_01v8     13.5  0.15  2   SP0 VSS VDD VDD
+set cursor [expr {$cursor + 0.7}]
+fet P XSP1   sky130_fd_pr__pfet_01v8_lvt   44  1     4   SP1 SP1 SP0 VDD abut
 
 # Output PMOS and header
-fet P XHDR   sky130_fd_pr__pfet_01v8      80  0.15 8   HS  OUT_ENB VDD VDD
-fet P XMOP   sky130_fd_pr__pfet_01v8_lvt 200  0.5 20   OUT PG  HS  VDD
+fet P XHDR   sky130_fd_pr__pfet_01v8      120  0.15 12   HS  OUT_ENB VDD VDD abut
+fet P XMOP   sky130_fd_pr__pfet_01v8_lvt  400  1    40   OUT PG  HS  VDD abut
 set p_end $cursor
 
 # ---- N row ----
 set cursor 4.0
 
-# Tail and its switch
-fet N XMTSW  sky130_fd_pr__pfet_01v8      40  0.15 4   TS  AMP_ENB VDD VDD
-fet N XMT    sky130_fd_pr__pfet_01v8     120  1   12   CS  VBP TS  VDD
+# Tail, its switch and the load mirror
+fet N XMTSW  sky130_fd_pr__pfet_01v8       40  0.15  4   TS  AMP_ENB VDD VDD
+set cursor [expr {$cursor + 0.7}]
+fet N XMT    sky130_fd_pr__pfet_01v8      120  1    12   CS  VBP TS  VDD abut
+fet N XML1   sky130_fd_pr__pfet_01v8_lvt  100  1    10   PL  L1  VDD VDD abut
+fet N XML2   sky130_fd_pr__pfet_01v8_lvt  100  1    10   PR  L1  VDD VDD abut
+set cursor [expr {$cursor + 0.7}]
 
 # Folding sinks and cascodes
-fet N XMNSW  sky130_fd_pr__nfet_01v8      40  0.15 4   NS  AMP_EN VSS VSS
-fet N XMS1   sky130_fd_pr__nfet_01v8      60  2    6   FL  VBN NS  VSS
-fet N XMS2   sky130_fd_pr__nfet_01v8      60  2    6   FR  VBN NS  VSS
-fet N XMC1   sky130_fd_pr__nfet_01v8      20  0.5  2   L2  VCN FL  VSS
-fet N XMC2   sky130_fd_pr__nfet_01v8      20  0.5  2   NG  VCN FR  VSS
+fet N XMNSW  sky130_fd_pr__nfet_01v8       40  0.15  4   NS  AMP_EN VSS VSS
+fet N XMS1   sky130_fd_pr__nfet_01v8       60  2     6   FL  VBN NS  VSS abut
+fet N XMS2   sky130_fd_pr__nfet_01v8       60  2     6   FR  VBN NS  VSS abut
+fet N XMC1   sky130_fd_pr__nfet_01v8       20  0.5   2   L2  VCN FL  VSS
+fet N XMC2   sky130_fd_pr__nfet_01v8       20  0.5   2   NG  VCN FR  VSS
 
 # Floating sources, N halves, and their switches
-fet N XMFNL  sky130_fd_pr__nfet_01v8_lvt   8  0.5  1   L1  VAN L2F VSS
-fet N XMFN   sky130_fd_pr__nfet_01v8_lvt   8  0.5  1   PG  VAN NGF VSS
-fet N XSWFL  sky130_fd_pr__nfet_01v8       6  0.15 1   L2F OUT_EN L2  VSS
-fet N XSWF   sky130_fd_pr__nfet_01v8       6  0.15 1   NGF OUT_EN NG  VSS
+centroid N XMFNC sky130_fd_pr__nfet_01v8_lvt 4 0.5 VAN VSS {- XMFN XMFNL XMFNL XMFN -} {
+    XMFN  {PG NGF}
+    XMFNL {L1 L2F}
+}
+fet N XSWFL  sky130_fd_pr__nfet_01v8        6  0.15  1   L2F OUT_EN L2  VSS
+fet N XSWF   sky130_fd_pr__nfet_01v8        6  0.15  1   NGF OUT_EN NG  VSS
 
 # Gate pulls and the P stack's sink
-fet N XNGDN  sky130_fd_pr__nfet_01v8       2  0.15 1   NG  OUT_ENB VSS VSS
-fet N XANDN  sky130_fd_pr__nfet_01v8       1  0.15 1   VAN OUT_ENB VSS VSS
-fet N XSPSW  sky130_fd_pr__nfet_01v8       4  0.15 1   SPN OUT_EN VSS VSS
+fet N XNGDN  sky130_fd_pr__nfet_01v8        2  0.15  1   NG  OUT_ENB VSS VSS
+fet N XANDN  sky130_fd_pr__nfet_01v8        1  0.15  1   VAN OUT_ENB VSS VSS
+fet N XSPSW  sky130_fd_pr__nfet_01v8        4  0.15  1   SPN OUT_EN VSS VSS
 # XSPS is drawn as two fingers to keep the row height.
-fet N XSPS   sky130_fd_pr__nfet_01v8      15  2    2   VAP VBN SPN VSS
+fet N XSPS   sky130_fd_pr__nfet_01v8       15  2     2   VAP VBN SPN VSS
 
 # Translinear stack, N side, beside the devices it copies
-fet N XSN2   sky130_fd_pr__nfet_01v8_lvt   8  0.5  1   VAN VAN SN2 VSS
-fet N XSWC   sky130_fd_pr__nfet_01v8       3  0.15 1   SN2 VDD SN1 VSS
-fet N XSN1   sky130_fd_pr__nfet_01v8_lvt   3  0.5  1   SN1 SN1 SN0 VSS
-fet N XSFC   sky130_fd_pr__nfet_01v8     1.5  0.15 1   SN0 VDD VSS VSS
+fet N XSN2   sky130_fd_pr__nfet_01v8_lvt    8  0.5   1   VAN VAN SN2 VSS
+fet N XSWC   sky130_fd_pr__nfet_01v8        3  0.15  1   SN2 VDD SN1 VSS
+fet N XSN1   sky130_fd_pr__nfet_01v8_lvt    3  0.5   1   SN1 SN1 SN0 VSS
+fet N XSFC   sky130_fd_pr__nfet_01v8      1.5  0.15  1   SN0 VDD VSS VSS
 
 # Output NMOS and footer
-fet N XFTR   sky130_fd_pr__nfet_01v8      20  0.15 2   FS  OUT_EN VSS VSS
-fet N XMON   sky130_fd_pr__nfet_01v8_lvt  40  0.5  4   OUT NG  FS  VSS
+fet N XFTR   sky130_fd_pr__nfet_01v8       20  0.15  2   FS  OUT_EN VSS VSS
+fet N XMON   sky130_fd_pr__nfet_01v8_lvt   40  0.5   4   OUT NG  FS  VSS
 
 # Nulling resistors
 resistor N XRZP sky130_fd_pr__res_high_po_1p41 3   RZP OUT VSS
