@@ -6,7 +6,7 @@ CONFIG  := signoff/citob.toml
 CONFIGS := signoff/citob_core.toml signoff/citob_schematic.toml $(CONFIG)
 BUILD   := build
 
-.PHONY: all rtl layout sim test clean
+.PHONY: all rtl layout picture sim test clean
 
 all: rtl
 
@@ -29,6 +29,15 @@ $(BUILD)/layout/citob_core.gds: layout/citob_core.tcl
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
+
+# ---- Layout picture ----
+# The PNG is generated for the datasheet and committed with its script.
+PYTHON_EXE ?= python3
+
+picture: doc/citob_core_layout.png
+
+doc/citob_core_layout.png: doc/citob_core_layout.py $(BUILD)/layout/citob_core.gds
+	$(PYTHON_EXE) $^ $@
 
 # ---- Simulation and sign-off ----
 sim: rtl
