@@ -26,6 +26,8 @@ XPOR    VDD VSS PDI POR_N citob_por
 
 * ---- Wire estimates ----
 * About 0.1 fF/um of metal over the planned routes between the blocks.
+* These routes stay undrawn, while the drawn core's own wiring on the same
+* nets comes from its extraction, so the estimates remain.
 CWVBP   VBP  VDD  20f
 CWVCP   VCP  VDD  20f
 CWVCN   VCN  VSS  20f

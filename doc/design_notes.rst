@@ -6,12 +6,13 @@
 CITOB design notes
 =====================
 
-Each failure below was seen in a simulation of the named bench on the
-schematic. The first figures come from hand runs of the op bench with ideal
-20 kOhm resistors in place of citob_fb, before that block existed.
+Each failure in sections 1 and 2 was seen in a simulation of the named bench
+on the schematic, and each in section 3 while drawing or extracting the core.
+The first figures come from hand runs of the op bench with ideal 20 kOhm
+resistors in place of citob_fb, before that block existed.
 
-1 Operating point
-=================
+1 Operating point and linearity
+===============================
 
 1.1 Folding sinks in triode
 ---------------------------
@@ -43,8 +44,53 @@ margin there, while the load devices keep 44 mV at ss_cold.
 ---------------------
 
 With the P-stack copy of the output PMOS at 1/13 of it, the output pair drew
-156 uA at tt. The copy was widened to 1/9 (W 22 um), which gives 117 uA at tt,
-75 uA at ss_cold and 162 uA at ff_hot.
+156 uA at tt. The copy was widened to 1/9, which gave 117 uA at tt, 75 uA at
+ss_cold and 162 uA at ff_hot. Since the mend of 1.5 the copy is still 1/9 of
+the output PMOS at the same L, and the pair draws 107 uA at tt, 71 uA at
+ss_cold and 141 uA at ff_hot (op bench in the schematic configuration).
+
+1.5 Right PMOS cascode with fast PMOS at 85 C
+---------------------------------------------
+
+At the kit's fs corner with 1.62 V and 85 C the LVT PMOS is fast (its
+threshold is near 143 mV), so the output PMOS needs little VSG and PG rests
+only 0.24 V below VDD. The right PMOS cascode then sat 4.8 mV into triode at
+rest and 33.6 mV at the trough, where PG rises further. The open-loop error
+jumped at the trough, and THD fell to -66.1 dB with HD2 -66.2 dB. The crest
+margin of the sourcing device (16 mV) was a smaller, second cause. Note that
+the kit's fs corner makes the LVT PMOS fast and the LVT NMOS slow here (at
+27 C, W 10 um, L 0.5 um and 0.9 V of drive the PMOS gives 250 uA against
+169 uA at tt), the opposite of what its name suggests.
+
+Three attempts kept L at 0.5 or 0.75 um and failed, all at fs, 1.62 V, 85 C:
+
+* W 300 um at L 0.5 um with a wider copy raised the crest margin to 47 mV,
+  but the lower VSG at rest lifted PG, and THD fell to -65.0 dB.
+* L 0.75 um at W/L 600 and 500 gave -67.9 and -70.5 dB, because the higher
+  W/L gave back the threshold that the longer L gained.
+* L 1 um at W/L 500 and 600 gave -74.1 and -71.0 dB.
+
+The output PMOS now runs at W 400 um, L 1 um (W/L 400 as before), where the
+LVT threshold is 51 to 58 mV higher than at 0.5 um, so PG rests lower. The
+P-stack copy follows at W 44 um, L 1 um, and the header and its copy are 1.5
+times wider (crest drop 7.1 mV down to 4.7 mV). At that crossing the right
+cascode now keeps 55.3 mV at rest and 15.2 mV at the trough, the sourcing
+device 34.2 mV at the crest, and THD is -77.8 dB. W/L 360 gave -79.2 dB but
+only 24 mV at the crest, so it was not taken. The costs over the five
+corners are 2.5 to 5.7 degrees of phase margin and 8 to 12 % of Iq. The op
+bench now checks the right cascode at every point of its sweep, where it was
+checked at rest only.
+
+1.6 Feedback switches with slow NMOS and low passives
+-----------------------------------------------------
+
+After 1.5, THD at ss with low passives and -40 C was -72.1 dB, and -73.2 dB at
+fs, 1.62 V, -40 C. The amplifier's own input error showed almost no
+curvature there (about 9 uV). The cause was the two LVT switches of citob_fb
+at INM (W 120 um), whose 101 to 120 Ohm move by about 8 % over the swing in
+opposite directions, which modulates the gain and gives HD2. At W 240 um
+THD is -81.9 and -84.1 dB at those crossings and -84.2 dB at ss_cold, for 2.5
+to 3 degrees of phase margin from the added capacitance at INM.
 
 2 Sequencer in d_cosim
 ======================
@@ -70,3 +116,46 @@ wrapper holds each input's last known level while the bridge reports unknown.
 A second tran in a deck with d_cosim hangs ngspice, because Icarus can't be
 restarted. The wake bench therefore runs both input levels in one transient,
 with a power-down between the two wakes.
+
+3 Layout
+========
+
+3.1 Generator traps
+-------------------
+
+Each trap below was met while drawing citob_core with the kit's generators
+in Magic, with its fix in layout/citob_core.tcl.
+
+* With L = 0.15 um and more than one finger the generator puts the gate
+  contacts on alternate sides, so a strap on one side missed half of the
+  fingers. A poly bar now joins the gates along the strapped side.
+* The unused gate pads on the other side are metal1 islands of 0.067 um2,
+  under the 0.083 um2 minimum area, and get a metal1 bar.
+* Turning off the contacts of one side (topc 0 or botc 0) moves the
+  diffusion off centre, so both sides keep their contacts.
+* The guard ring has local interconnect only. One side is given metal1
+  (viagt or viagb 100), and that 0.23 um strip is widened by painted metal1
+  to take a via1.
+* The MIM generator stops at 30 um a side unless it is given wmax and lmax.
+  A single 45 um plate passes both DRC decks.
+* A via2 that ends flush with a metal3 wire leaves notches under 0.3 um, and
+  a lone via landing is under the metal3 minimum area. Wires are extended
+  over their vias, and lone landings get a 0.6 um pad.
+* A label over a via moves to the via layer, so ports are labelled on plain
+  metal.
+* Magic exits 0 when the script stops with an error. The Makefile keeps its
+  log in build/layout/magic.log and fails when no GDS was written.
+
+3.2 Cost of extraction
+----------------------
+
+The capacitance-only extraction adds 1.77 pF of wiring in all, and 13 to
+103 fF on each port net that carries a wire estimate in citob_analog. Those
+estimates stand for the routes between the blocks, which are not drawn, so
+they stay. Magic also finds about 176 fF between the plates of each Miller
+capacitor beyond the device itself, about 4 % more Miller capacitance.
+Before the mends of 1.5 and 1.6, THD at tt was -94.3 dB on the schematic and
+-93.9 dB on the extracted core, and the phase margin 70.40 and 70.33
+degrees (signoff sim of thd and stb at tt). After them, extraction costs up
+to 1.8 degrees of phase margin (60.7 degrees at ff_hot) and 1.8 dB of THD
+(ff_cold), and the design review gives the figures at every corner.

@@ -9,9 +9,9 @@ CITOB design review
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each finding below is a failing case that they
 worked by hand, with the fix that the design carries and the run that covers
-it. Unless a row says otherwise, each figure comes from ``signoff sim
-signoff/citob.toml BENCH --corner CORNER`` on the schematic of the committed
-circuits, at the corners named.
+it. Unless a row says otherwise, each figure in section 1 comes from
+``signoff sim signoff/citob.toml BENCH --corner CORNER`` on the schematic of
+the first cut, at the corners named.
 
 1 Findings on the plan
 ======================
@@ -142,3 +142,227 @@ did not tie settling to the READY edge.
        the READY time of a settled output
      - wake, every corner, row ready_valid: largest error at and after READY
        1.1 uV (ss_hot)
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed from its netlists, benches and the logs of a CI
+run on a clean clone, and its op, thd and stb benches were run at eight
+crossings outside the five corners. The table gives each case with its fix
+and the run that now covers it. Crossing figures come from ``signoff sim``
+on a throwaway copy of the configuration with the crossings added as
+corners, on the schematic, and are listed in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 6 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - F1
+     - At fs, 1.62 V, 85 C the right PMOS cascode leaves saturation at rest
+       (op.sat_mv -4.8 mV), the sourcing output PMOS keeps 16 mV over VDSAT
+       at the crest, and THD is -66.1 dB (HD2 -66.2 dB)
+     - medium
+     - Output PMOS at L 1 um and W 400 um with its stack copy at the same L,
+       header 1.5 times wider (design notes 1.5). The op bench checks the
+       right cascode over the whole sweep
+     - op and thd at that crossing: least margin 6.8 mV (left cascode),
+       right cascode 15.2 mV at the trough (diagnostic run), crest 34.2 mV, THD -79.9 dB;
+       row headroom_ff_low and thd_ff_low keep fast, hot and low supply
+   * - F2
+     - Slow transistors with low passives at -40 C give THD -72.6 dB, 5 dB
+       under the high-passive corner
+     - low
+     - Feedback switches of citob_fb widened from 120 to 240 um (design
+       notes 1.6)
+     - thd at ss with low passives, -40 C: -81.9 dB
+   * - F3
+     - The pd bench printed idd_ua after READY rose in power-down, so the
+       row could pass on a broken sequence
+     - medium
+     - pd prints no figure when READY rises or OUT moves more than 1 mVpp in
+       power-down. iq, wake, startup and system already printed nothing on a
+       failed condition, and the block benches test none
+     - pd, every corner and crossing: OUT moves at most 3.9 uVpp
+   * - F4
+     - op, noise and pd read device quantities, which an extracted core
+       renumbers, so their runs would be void once the core is drawn
+     - high
+     - Device quantities moved to the schematic configuration
+       (citob_schematic.toml) with the benches op, noise_shares and
+       pd_branch, and the rows headroom, headroom_ff_low, iq_out_spread,
+       noise_sinks and float_leak. noise and pd in citob.toml read node
+       voltages and port currents only. A capacitance-only extraction leaves
+       the DC operating point and the noise sources unchanged
+     - Every bench of citob.toml runs on the extracted core in CI
+   * - F5
+     - stb wired the blocks itself, so the wiring and wire estimates of
+       citob_analog did not reach the phase-margin row
+     - medium
+     - citob_analog has the core's output as its own port CORE_OUT, tied to
+       OUT by the level above, and stb includes citob_analog and breaks the
+       loop between the two
+     - stb at tt gave 70.40 degrees before and after the change
+
+4 Crossings
+===========
+
+Each crossing below was run once with the op, thd, stb and pd benches on the
+schematic of the committed circuits, after the mends of F1 and F2. The sf and
+fs crossings use typical passives, which reproduce the first cut's figure of
+-66.1 dB at fs, 1.62 V, 85 C. Every crossing meets every row that its
+benches print, and holds headroom of 0 mV or more and THD of -72 dB or
+better at 1.2 Vpp. The figures before the mends are in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 18 16 14 10 6
+
+   * - Crossing
+     - op.sat_mv
+     - THD 1.2 Vpp, dB
+     - THD 1.4 Vpp, dB
+     - PM deg / GM dB
+     - pd, uA
+     - Status
+   * - ss, 1.98 V, -40 C
+     - 49.7 (49.4)
+     - -93.5 (-96.5)
+     - -93.0 (-95.2)
+     - 66.3 / 19.1
+     - 0.072
+     - met
+   * - ff, 1.62 V, 85 C
+     - 42.3 (25.9)
+     - -90.9 (-80.9)
+     - -75.0 (-73.2)
+     - 63.9 / 17.6
+     - 0.129
+     - met, kept as rows
+   * - ss, low passives, -40 C
+     - 43.5 (43.2)
+     - -81.9 (-72.6)
+     - -80.6 (-71.3)
+     - 60.3 / 17.3
+     - 0.064
+     - mended (F2)
+   * - ff, high passives, -40 C
+     - 48.0 (47.6)
+     - -101.1 (-92.9)
+     - -100.4 (-91.9)
+     - 68.3 / 19.9
+     - 0.121
+     - met
+   * - sf, 1.62 V, -40 C
+     - 44.2 (43.9)
+     - -87.0 (-90.6)
+     - -85.7 (-86.7)
+     - 61.6 / 17.7
+     - 0.063
+     - met
+   * - sf, 1.62 V, 85 C
+     - 65.3 (53.9)
+     - -91.7 (-92.1)
+     - -77.3 (-76.8)
+     - 64.5 / 18.2
+     - 0.071
+     - met
+   * - fs, 1.62 V, -40 C
+     - 39.5 (39.1)
+     - -84.1 (-73.6)
+     - -80.1 (-72.0)
+     - 65.3 / 18.8
+     - 0.066
+     - met
+   * - fs, 1.62 V, 85 C
+     - 6.8 (-4.8)
+     - -79.9 (-66.1)
+     - -71.8 (-63.6)
+     - 65.6 / 18.0
+     - 0.108
+     - mended (F1)
+
+The least margin left at any crossing is the 6.8 mV of the left PMOS cascode
+at fs, 1.62 V, 85 C, which its bias VCP sets and F1 did not move.
+
+5 Mismatch
+==========
+
+The mismatch runs use signoff's fixed seeds, in the same ``make test`` run
+as section 6. The offset row takes 30 samples at tt, the row thd_mismatch 10
+at ss_cold, and the schematic configuration prints the output pair's
+quiescent current over 30 samples at tt. The table gives the spread of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Figure
+     - Samples
+     - Result
+     - Netlist
+   * - Offset, input-referred
+     - 30 at tt
+     - sigma 2.30 mV
+     - extracted core
+   * - THD at 1.2 Vpp (row thd_mismatch)
+     - 10 at ss_cold
+     - -84.6 to -83.2 dB
+     - extracted core
+   * - Output pair quiescent current (row iq_out_spread)
+     - 30 at tt
+     - mean 107.9 uA, 96.4 to 119.9 uA, sigma over mean 0.054
+     - schematic
+
+6 Extracted core
+================
+
+citob_core is drawn by layout/citob_core.tcl and passes both DRC decks and
+LVS (42 devices, 13 ports) in 277 um by 46 um (12,857 um2). Every bench of
+citob.toml simulates its capacitance-only extraction. The table compares the
+two rows that the specification judges on the extracted core with the
+schematic of the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - THD, schematic
+     - THD, extracted
+     - PM, schematic
+     - PM, extracted
+   * - tt
+     - -96.8 dB
+     - -96.2 dB
+     - 65.1 deg
+     - 64.6 deg
+   * - ss_cold
+     - -84.2 dB
+     - -83.9 dB
+     - 64.6 deg
+     - 63.9 deg
+   * - ss_hot
+     - -89.9 dB
+     - -90.5 dB
+     - 66.3 deg
+     - 65.7 deg
+   * - ff_cold
+     - -100.5 dB
+     - -98.7 dB
+     - 64.5 deg
+     - 64.1 deg
+   * - ff_hot
+     - -99.6 dB
+     - -98.1 dB
+     - 62.5 deg
+     - 60.7 deg
+
+The schematic figures come from the crossing run of section 4, and the
+extracted ones from one ``make test`` run on a clean clone of the committed
+circuits. Extraction costs up to 1.8 degrees of phase margin (ff_hot) and
+1.8 dB of THD (ff_cold).

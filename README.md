@@ -11,6 +11,15 @@ PMOS load and a common-source output pair. A floating complementary pair in the
 right folded branch level-shifts both output gate drives and holds the
 quiescent current in a translinear loop with two diode stacks.
 
+The core is drawn by one Magic script from the kit's device generators, in
+two device rows that face one routing channel, 277 um by 46 um in all. The
+input pair is an ABBA array with a dummy at each end, and the floating NMOS
+pair and its left-branch copy form a second ABBA group. Each translinear
+stack sits beside the output device that it copies, and the Miller
+capacitors and nulling resistors close the row beside the output pair.
+
+![citob_core layout](doc/citob_core_layout.png)
+
 ```
               20k Rin            20k Rf
    IN  ---/\/\/---+---------/\/\/----------+
@@ -31,44 +40,68 @@ quiescent current in a translinear loop with two diode stacks.
 
 ## 1 Results
 
-All figures below come from one `make test` run (`signoff run
-signoff/citob.toml`) of the committed circuits, on the schematic netlists,
-because no block is drawn yet. Each is the worst over the corners that its row
-names (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the offset sigma comes from
-30 mismatch samples at tt.
+All figures below come from one `make test` run on a clean clone, which runs
+`signoff run` on each configuration in `signoff/` and took 592 s of wall time
+on 8 cores. Its longest bench was system at ff_cold, about 7 minutes. Each
+figure is the worst over the corners that its row names (tt, ss_cold, ss_hot,
+ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates citob_core as
+extracted from its layout (capacitance only), with the other blocks as
+schematics. The rows in `signoff/citob_schematic.toml` read device
+quantities, so they run on the schematic.
+
+The specification's rows and the project's rows of `signoff/citob.toml` are
+these.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |-----|-------|-------|--------|---------|--------|
-| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | -77.5 dB | ss_cold | schematic (extracted core pending) | met on schematic |
-| Output noise, 100 Hz to 1 MHz | 150 uV max | 85.7 uV | ss_hot | schematic | met |
-| Phase margin, 10 kOhm, 50 pF | 55 deg min | 69.2 deg | ss_cold | schematic (extracted core pending) | met on schematic |
-| Gain margin, 10 kOhm, 50 pF | 10 dB min | 20.3 dB | ff_hot | schematic | met |
-| Offset sigma, untrimmed | 4 mV max | 2.32 mV | tt, 30 samples | schematic | met |
-| Quiescent supply current | 400 uA max | 218 uA | tt | schematic | met |
-| Power-down supply current | 1 uA max | 0.22 uA | ff_hot | schematic | met |
-| Wake-up, PD release to READY, OUT settled | 10 us max | 7.15 us | ss_cold | schematic | met |
-| Start-up from zero supply, PD low and high | 10 us max | 7.15 us | ss_cold, PD high | schematic | met |
-| Signed gain, sequencer in d_cosim | -1.01 to -0.99 | -0.9996 | ff_hot | schematic | met |
-| Headroom, least VDS - VDSAT | 0 mV min | 43 mV | ss_cold | schematic | met |
-| OUT error at and after READY | 1 mV max | 0.001 mV | ss_hot | schematic | met |
-| OUT move during wake | 550 mV min | 597.8 mV | ff_hot | schematic | met |
-| THD at 1.2 Vpp, typical (stretch) | -72 dB max | -94.3 dB | tt | schematic | met |
-| THD at 1.4 Vpp (stretch) | -60 dB max | -74.9 dB | ss_hot | schematic | met |
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | -83.9 dB | ss_cold | extracted core | met |
+| Output noise, 100 Hz to 1 MHz | 150 uV max | 86.1 uV | ss_hot | extracted core | met |
+| Phase margin, 10 kOhm, 50 pF | 55 deg min | 60.7 deg | ff_hot | extracted core | met |
+| Gain margin, 10 kOhm, 50 pF | 10 dB min | 17.4 dB | ff_cold | extracted core | met |
+| Offset sigma, untrimmed | 4 mV max | 2.30 mV | tt, 30 samples | extracted core | met |
+| Quiescent supply current | 400 uA max | 201 uA | tt | extracted core | met |
+| Power-down supply current | 1 uA max | 0.23 uA | ff_hot | extracted core | met |
+| Wake-up, PD release to READY, OUT settled | 10 us max | 7.15 us | ss_cold | extracted core | met |
+| Start-up from zero supply, PD low and high | 10 us max | 7.15 us | ss_cold, PD high | extracted core | met |
+| Signed gain, sequencer in d_cosim | -1.01 to -0.99 | -0.9998 | ff_hot | extracted core | met |
+| THD under mismatch, 1.2 Vpp | -60 dB max | -83.2 dB | ss_cold, 10 samples | extracted core | met |
+| THD, fast and hot at 1.62 V | -60 dB max | -90.8 dB | ff_hot at 1.62 V | extracted core | met |
+| OUT error at and after READY | 1 mV max | 0.002 mV | ss_hot | extracted core | met |
+| OUT move during wake | 550 mV min | 597.2 mV | ff_hot | extracted core | met |
+| THD at 1.2 Vpp, typical (stretch) | -72 dB max | -96.2 dB | tt | extracted core | met |
+| THD at 1.4 Vpp (stretch) | -60 dB max | -75.8 dB | ss_hot | extracted core | met |
+| Core area (reported) | none | 12,857 um2 | | layout, 277 um by 46 um | reported |
 | Model against transistors | 6 dB max | none | | | not built |
 | Sequencer bench, reset test, flow | 0 failures, no negative slack | none | | | not built |
-| Core area (reported) | none | none | | | no layout yet |
 
-The rows that are not built yet stand in `signoff/pending`, so the run ends
-`SIGNOFF OPEN`. The whole run took 2 min 47 s of wall time on 8 cores, and
-the last two rows, added after it, come from `signoff sim signoff/citob.toml
-wake` at the five corners.
+The same run gave these rows of the other two configurations.
+
+| Row | Limit | Worst | Corner | Netlist | Status |
+|-----|-------|-------|--------|---------|--------|
+| Headroom, least VDS - VDSAT | 0 mV min | 43.5 mV | ss_cold | schematic | met |
+| Headroom, fast and hot at 1.62 V | 0 mV min | 42.3 mV | ff_hot at 1.62 V | schematic | met |
+| Output pair Iq under mismatch, sigma over mean | 0.15 max | 0.054 | tt, 30 samples | schematic | met |
+| Noise of the folding sinks | 95 uV max | 71.9 uV | ss_hot | schematic | met |
+| Floating branch current in power-down | 10 nA max | 0.09 nA | ff_hot | schematic | met |
+| Core supply current, unity follower | 40 to 300 uA | 131.5 to 205.6 uA | ss_cold, ff_hot | extracted core | met |
+
+`signoff/citob_core.toml` also finds no DRC error in the kit's KLayout deck or
+in Magic's rules, and an LVS match of 42 devices and 13 ports, and it ends
+SIGNOFF PASS, as does `signoff/citob_schematic.toml`. The rows that are not
+built yet stand in `signoff/pending`, so `signoff/citob.toml` ends `SIGNOFF
+OPEN`. The crossings of process, supply, temperature and passives, with
+their figures, are in the design review.
 
 ## 2 Use
 
-Two commands do all the set-up and checking. `make sim` builds the sequencer
-for d_cosim and runs the system bench at the typical corner, printing its
-figures. `make test` builds everything from source and runs the whole sign-off,
-as CI does through `.ci/run`.
+Three commands do all the set-up and checking. `make sim` builds the
+sequencer for d_cosim and runs the system bench at the typical corner,
+printing its figures. `make layout` runs the Magic script of the core and
+writes its cells and GDS into `build/layout/`, from which signoff extracts
+the netlist that the benches simulate. `make test` builds the sequencer and
+the layout from source and runs the whole sign-off on every configuration,
+as CI does through `.ci/run`. `make picture` redraws the layout picture
+`doc/citob_core_layout.png` from the built GDS.
 
 The project needs these tools on the path:
 
@@ -77,6 +110,8 @@ The project needs these tools on the path:
 | `signoff` | The project's sign-off. It runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Circuit simulation, with d_cosim and Icarus for the sequencer |
 | Icarus Verilog | Compiles `rtl/` for d_cosim |
+| Magic | Draws the core from the kit's device generators, and extracts it for signoff |
+| Netgen, KLayout | LVS and DRC inside signoff; KLayout's Python module also draws the layout picture |
 | SKY130A under `$PDK_ROOT` | Device models and sky130_fd_sc_hd cells |
 
 ## 3 Files
@@ -85,8 +120,9 @@ The project needs these tools on the path:
 |------|----------|
 | `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob (the levels above) |
 | `rtl/` | citob_seq and its d_cosim wrapper |
-| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_fixture.inc) |
+| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc) |
 | `benches/char/` | Characterisation decks of citob_por and citob_fb, run by hand |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | citob_core.tcl, the Magic script that places and wires the core |
+| `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
 | `tests/faults/` | Planted faults, each a patch that the sign-off applies to a copy |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, and the generated layout picture with its script |
