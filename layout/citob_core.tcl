@@ -168,6 +168,31 @@ proc spread {from to margin step} {
     return $points
 }
 
+# ---- Ringed device ----
+# Places a generated device with its guard ring centred on cx in its row,
+# and returns the side that faces the channel and the device's centre line.
+proc place {row name model cx half_span ring width parameters} {
+    global p_ring n_ring
+    if {$row eq "P"} {
+        set side -1
+        set cy [expr {$p_ring - $ring}]
+        set ring_vias {viagt 100}
+    } else {
+        set side 1
+        set cy [expr {$n_ring + $ring}]
+        set ring_vias {viagb 100}
+    }
+
+    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
+    magic::gencell sky130::$model $name {*}$parameters guard 1 {*}$ring_vias
+    lassign [bounds $name] x0 y0 x1 y1
+    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01 ||
+        abs($x1 - $x0 - $width) > 0.01 || abs($y1 - $y0 - 2.0 * ($ring + 0.265)) > 0.01} {
+        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
+    }
+    return [list $side $cy]
+}
+
 # ---- Transistor ----
 # Sizes as in the schematic: total width, length and fingers. The gate is
 # strapped on the channel side and the ring on the rail side. In abutted
@@ -175,7 +200,7 @@ proc spread {from to margin step} {
 # PMOS group is set 0.7 um further from its neighbours, which keeps its
 # well 1.4 um from theirs.
 proc fet {row name model w l nf drain gate source body {mode slot}} {
-    global cursor p_ring n_ring p_depth n_depth grid via1_size
+    global cursor p_depth n_depth grid via1_size
     set pmos        [string match *pfet* $model]
     set finger      [expr {double($w) / $nf}]
     set half_finger [expr {$finger / 2.0}]
@@ -198,23 +223,7 @@ proc fet {row name model w l nf drain gate source body {mode slot}} {
         set slot [expr {max($width + 1.4, [llength $nets] * $grid + 0.7)}]
     }
     set cx [expr {$cursor + $slot / 2.0}]
-    if {$row eq "P"} {
-        set side -1
-        set cy [expr {$p_ring - $ring}]
-        set ring_vias {viagt 100}
-    } else {
-        set side 1
-        set cy [expr {$n_ring + $ring}]
-        set ring_vias {viagb 100}
-    }
-
-    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
-    magic::gencell sky130::$model $name w $finger l $l nf $nf m 1 guard 1 {*}$ring_vias
-    lassign [bounds $name] x0 y0 x1 y1
-    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01 ||
-        abs($x1 - $x0 - $width) > 0.01 || abs($y1 - $y0 - 2.0 * ($ring + 0.265)) > 0.01} {
-        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
-    }
+    lassign [place $row $name $model $cx $half_span $ring $width [list w $finger l $l nf $nf m 1]] side cy
 
     # Gate bar over the channel-side pads, with a poly comb where the
     # minimum-length fingers have their contacts on alternate sides
@@ -271,7 +280,7 @@ proc fet {row name model w l nf drain gate source body {mode slot}} {
 # Every device is listed with its drain and source, and the units of the
 # right half are mirrored so that each device carries current both ways.
 proc centroid {row name model w l gate body pattern devices} {
-    global cursor p_ring n_ring p_depth n_depth grid via1_size
+    global cursor p_depth n_depth grid via1_size
     set pmos        [string match *pfet* $model]
     set count       [llength $pattern]
     set half_finger [expr {$w / 2.0}]
@@ -293,23 +302,7 @@ proc centroid {row name model w l gate body pattern devices} {
 
     set slot [expr {max($width + 1.4, [llength $nets] * $grid + 0.7)}]
     set cx [expr {$cursor + $slot / 2.0}]
-    if {$row eq "P"} {
-        set side -1
-        set cy [expr {$p_ring - $ring}]
-        set ring_vias {viagt 100}
-    } else {
-        set side 1
-        set cy [expr {$n_ring + $ring}]
-        set ring_vias {viagb 100}
-    }
-
-    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
-    magic::gencell sky130::$model $name w $w l $l nf $count m 1 doverlap 0 guard 1 {*}$ring_vias
-    lassign [bounds $name] x0 y0 x1 y1
-    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01 ||
-        abs($x1 - $x0 - $width) > 0.01 || abs($y1 - $y0 - 2.0 * ($ring + 0.265)) > 0.01} {
-        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
-    }
+    lassign [place $row $name $model $cx $half_span $ring $width [list w $w l $l nf $count m 1 doverlap 0]] side cy
 
     # Strap heights, drain and source of each device in turn
     set y [expr {$cy + $side * ($half_finger - 0.5)}]
