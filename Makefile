@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 SIGNOFF ?= signoff
 CONFIG  := signoff/citob.toml
-CONFIGS := signoff/citob_core.toml signoff/citob_schematic.toml $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
 .PHONY: all rtl layout picture sim test clean

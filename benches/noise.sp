@@ -1,6 +1,6 @@
 CITOB output noise, 100 Hz to 1 MHz
 * ----------------------------------------------------------------------------
-* noise.sp  Integrated output noise and its sources
+* noise.sp  Integrated output noise at OUT
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
 .param vdd=1.8

@@ -357,21 +357,14 @@ proc centroid {row name model w l gate body pattern devices} {
 
 # ---- Poly resistor ----
 proc resistor {row name model l top bottom body} {
-    global cursor n_ring grid via1_size
+    global cursor grid via1_size
     set half_span 1.27
     set ring      [expr {$l / 2.0 + 2.645}]
     set pad       [expr {$l / 2.0 + 1.0}]
     set width     [expr {2.0 * ($half_span + 0.265)}]
     set slot      [expr {max($width + 1.4, ($body eq "VSS" ? 2 : 3) * $grid + 0.7)}]
     set cx        [expr {$cursor + $slot / 2.0}]
-    set cy        [expr {$n_ring + $ring}]
-
-    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
-    magic::gencell sky130::$model $name l $l m 1 guard 1 viagb 100
-    lassign [bounds $name] x0 y0 x1 y1
-    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01} {
-        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
-    }
+    lassign [place $row $name $model $cx $half_span $ring $width [list l $l m 1]] side cy
 
     rect metal1 [expr {$cx - $half_span + 0.1}] [expr {$cy - $ring + 0.115}] \
                 [expr {$cx + $half_span - 0.1}] [expr {$cy - $ring - 0.35}]
@@ -520,7 +513,8 @@ rect metal3 0 [expr {$vdd_rail - $rail / 2.0}] $p_end [expr {$vdd_rail + $rail /
 rect metal3 0 [expr {$vss_rail - $rail / 2.0}] [expr {max($n_end, $p_end)}] [expr {$vss_rail + $rail / 2.0}]
 
 # ---- Tracks ----
-set ports {VDD VSS INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB}
+set signals {INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB}
+set ports   [concat VDD VSS $signals]
 foreach {width nets} $lanes {
     set last -1e9
     foreach net $nets {
@@ -534,7 +528,7 @@ foreach {width nets} $lanes {
 }
 
 # ---- Port labels ----
-foreach net {INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB} {
+foreach net $signals {
     set x [expr {[lindex [lsort -real $taps($net)] 0] - 0.6}]
     box [um [expr {$x - 0.1}]] [um [expr {$track($net) - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$track($net) + 0.1}]]
     label $net c metal2
