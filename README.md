@@ -41,7 +41,7 @@ capacitors and nulling resistors close the row beside the output pair.
 ## 1 Results
 
 All figures below come from one `make test` run on a clean clone, which runs
-`signoff run` on each configuration in `signoff/` and took 562 s of wall time
+`signoff run` on each configuration in `signoff/` and took 556 s of wall time
 on 8 cores. Its longest bench was system at ff_cold, about 7 minutes. Each
 figure is the worst over the corners that its row names (tt, ss_cold, ss_hot,
 ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates citob_core as
