@@ -6,7 +6,7 @@ CONFIG  := signoff/citob.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl layout picture sim test clean
+.PHONY: all rtl layout picture curves sim check test sweep spectrum clean
 
 all: rtl
 
@@ -39,12 +39,50 @@ picture: doc/citob_core_layout.png
 doc/citob_core_layout.png: doc/citob_core_layout.py $(BUILD)/layout/citob_core.gds
 	$(PYTHON_EXE) $^ $@
 
+# ---- Datasheet curves ----
+# The curve decks gate nothing, so they run from a copy of the sign-off
+# configuration with their benches added. wrdata into a missing folder
+# only warns, so the folder is made fresh and gnuplot fails on a missing
+# record. The PNGs are generated and committed with their scripts.
+curves: rtl layout
+	rm -rf $(BUILD)/curves
+	mkdir -p $(BUILD)/curves
+	cat $(CONFIG) benches/curves/curves.toml > $(BUILD)/curves/citob_curves.toml
+	$(SIGNOFF) sim $(BUILD)/curves/citob_curves.toml loop_gain noise_density wake_trace \
+	    --corner tt --out $(BUILD)/curves/out -j 2
+	for plot in doc/curves/*.gp; do gnuplot $$plot || exit 1; done
+
+# ---- Measurement tests ----
+check:
+	tclsh tests/measure_test.tcl
+
+# ---- Model records ----
+# Too long for CI. The model is fitted at every corner, the transistor
+# points are taken, and the results go to doc/records/ with their command.
+RECORDS := $(BUILD)/records
+
+$(RECORDS)/fit: rtl layout
+	rm -rf $@
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) model --out $@ -j 4 > $@.log 2>&1 || true
+
+$(RECORDS)/thd: layout
+	rm -rf $@
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) thd --at vpp=1.2,1.4 --out $@ -j 4 > $@.log 2>&1 || true
+
+sweep: $(RECORDS)/fit $(RECORDS)/thd
+	tclsh model/sweep.tcl sweep $(RECORDS)/fit/spec/model $(RECORDS)/thd/spec/thd doc/records/sweep.txt
+
+spectrum: $(RECORDS)/fit
+	tclsh model/sweep.tcl spectrum $(RECORDS)/fit/spec/model none doc/records/spectrum.txt
+
 # ---- Simulation and sign-off ----
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 # Every configuration is run, so that one failure does not hide another.
-test: rtl layout
+test: rtl layout check
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

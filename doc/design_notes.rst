@@ -159,3 +159,80 @@ Before the mends of 1.5 and 1.6, THD at tt was -94.3 dB on the schematic and
 degrees (signoff sim of thd and stb at tt). After them, extraction costs up
 to 1.8 degrees of phase margin (60.7 degrees at ff_hot) and 1.8 dB of THD
 (ff_cold), and the design review gives the figures at every corner.
+
+4 Real-number model
+===================
+
+4.1 Structure of the fit
+------------------------
+
+The model closes its own loop. The first stage integrates the error at the
+amplifier's gain-bandwidth, set so that the model's loop gain at 10 kHz
+equals the transistors', and a second pole, set from the phase margin at
+20 pF, follows it. The output stage's nonlinearity enters as a table of the
+loop gain at 10 kHz against the output level, taken from AC runs with OUT
+held at 33 levels. The feedback switches' nonlinearity is outside the loop,
+so a cube fitted to the slow-ramp transfer is added at OUT. At tt the table
+alone gives -98.7 dB and the cube alone -104.7 dB, and both together
+-97.8 dB, against -96.2 dB on the transistors (the tt fit's parameters, rerun
+in the model by hand with one part removed).
+
+A fit from the transistors' own harmonics at 1.2 Vpp would make the
+agreement row hold by construction, so no harmonic of the judged sine is
+used in the fit.
+
+4.2 DC sweep under the compatibility mode
+-----------------------------------------
+
+A .dc sweep of the closed loop took 4 s by hand and more than 2 minutes
+under signoff, with gmin stepping at every point at every corner. The cause
+is the HSPICE compatibility mode (ngbehavior=hsa) that signoff's start-up
+file sets. Every analysis mode was slow there, even with the default
+tolerances. The fit now ramps IN over 1 ms in a transient, which takes 5 s.
+The ramp's constant lag of about 0.1 mV goes into the fitted offset.
+
+Each AC run of the level table also restarts from gmin stepping, so the loop
+fit is the longest part after the transistor sine. The separate operating
+point at each level was dropped, and OUT is mapped from the IN level through
+the fitted transfer.
+
+4.3 Deck traps
+--------------
+
+* Vectors belong to the plot that made them. A loop counter that was set
+  before an AC run is gone after it, so each pass returns to the loop's
+  own plot with setplot.
+* ngspice writes notes to stderr unbuffered and figures to stdout buffered.
+  With both in one file, a gmin note landed inside a table row and the row
+  was lost. The two streams now go to separate files, and the fit fails
+  unless it reads all 33 rows.
+* A line containing "failed" is not always an error. "Dynamic gmin stepping
+  failed" is followed by true gmin stepping, which converges, so the fit
+  fails only on errors, failed measures and aborted analyses.
+
+5 Sequencer flow
+================
+
+5.1 Leakage corner
+------------------
+
+The flow's fast timing corner is the kit's ff -40 C library, where the cells
+leak about 3,000 times less than at 100 C. The sequencer's leakage in
+power-down is therefore read from the ff 100 C 1.95 V library, above the
+specification's 85 C, so the estimate is high.
+
+5.2 OpenROAD traps
+------------------
+
+* The max fanout violation count crashes unless the checks have been
+  reported once, so the flow script reports them first.
+* The power report crashes when a defined clock is held constant, and it
+  ignores case analysis. The leakage session reads no SDC and sets every
+  level as an activity, the tie cell's pins included.
+
+5.3 Reset at time zero in Icarus
+--------------------------------
+
+A reset set by a declaration initializer (logic pd = 1'b1) has no edge, so
+the flops miss it and stay unknown without a clock. The reset test drives
+its resets from an initial block.

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# thd_sweep.gp  Generates doc/thd_sweep.png from the model's amplitude sweep
+# ----------------------------------------------------------------------------
+# Run from the project root after make sweep.
+
+# ---- Record ----
+record = "doc/records/sweep.txt"
+stats record using 2 nooutput
+if (!exists("STATS_records") || STATS_records < 10) {
+    print "Error: record ".record." is missing or too short"
+    exit status 1
+}
+
+set terminal pngcairo size 640,400 font "Sans,9"
+set output "doc/thd_sweep.png"
+
+# ---- Axes ----
+set title "THD at 10 kHz, 10 kOhm in parallel with 20 pF: model lines, transistor points"
+set xlabel "Output swing (Vpp)"
+set ylabel "THD (dB)"
+set xrange [0:1.7]
+set yrange [-130:-20]
+set grid xtics ytics
+set key bottom right
+set datafile missing "none"
+
+# ---- Curves ----
+# Columns: corner, Vpp, model THD, transistor THD
+pick(name, column) = (strcol(1) eq name) ? column(column) : NaN
+plot for [corner in "tt ss_cold ss_hot ff_cold ff_hot"] \
+         record using 2:(pick(corner, 3)) with lines lw 1.5 title corner, \
+     for [corner in "tt ss_cold ss_hot ff_cold ff_hot"] \
+         record using 2:(pick(corner, 4)) with points pt 7 ps 0.8 notitle, \
+     -60 with lines dt 2 lc rgb "black" title "-60 dB"

@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* thd.inc  Transistor THD on the model's sine
+* ----------------------------------------------------------------------------
+.include ../../benches/analog_fixture.inc
+
+VIN     INSRC   0       sin({vdd/2} 0.6 10k)
+
+.save v(out)
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+.control
+set num_threads=1
+set fourgridsize = 4096
+tran 10n 300u 0 10n
+fourier 10k v(out)
+let transistor_thd_db = 20*log10(thd11/100)
+print transistor_thd_db
+wrdata transistor.dat v(out)
+.endc
