@@ -366,3 +366,97 @@ The schematic figures come from the crossing run of section 4, and the
 extracted ones from one ``make test`` run on a clean clone of the committed
 circuits. Extraction costs up to 1.8 degrees of phase margin (ff_hot) and
 1.8 dB of THD (ff_cold).
+
+7 Model, logic and planted faults
+=================================
+
+The real-number model, the sequencer's bench and flow, and the planted
+faults were run in the ``make test`` run of commit 4cbe8fc that the
+datasheet quotes. The model is fitted at each corner by ``model/fit.tcl``
+from its own transistor runs on the extracted core (slow-ramp transfer, loop
+gain at rest and at 33 output levels, a 1.2 V step, the bias start and the
+1.2 Vpp sine), and no harmonic of the judged sine enters the fit. The table
+gives the model's agreement at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - THD, model
+     - THD, transistors
+     - Difference
+     - Limit
+   * - tt
+     - -97.75 dB
+     - -96.22 dB
+     - 1.54 dB
+     - 6 dB
+   * - ss_cold
+     - -84.50 dB
+     - -83.86 dB
+     - 0.64 dB
+     - 6 dB
+   * - ss_hot
+     - -90.24 dB
+     - -90.50 dB
+     - 0.26 dB
+     - 6 dB
+   * - ff_cold
+     - -100.38 dB
+     - -98.66 dB
+     - 1.72 dB
+     - 6 dB
+   * - ff_hot
+     - -99.55 dB
+     - -98.09 dB
+     - 1.46 dB
+     - 6 dB
+
+At 1.4 Vpp, which no fit uses, ``make sweep`` gives the model within 1.0 dB
+of the transistors' thd bench at every corner (ss_hot: -74.8 dB against
+-75.8 dB). The sequencer and its checks gave these results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Result
+     - Run
+   * - Self-checking bench around the model
+     - 3,799 checks, 0 failures
+     - seq bench (row seq_bench)
+   * - Reset test in Icarus
+     - 4,800 output samples, 0 unknown, 0 high
+     - seq bench (rows seq_reset, seq_reset_low)
+   * - Stock flow, sky130hd, slow and fast corners, 5% derate
+     - setup slack 77.653 ns, hold slack 0.159 ns, 0 violations
+     - flow bench (rows flow_setup, flow_hold, flow_violations)
+   * - Leakage with PD high, ff 100 C 1.95 V Liberty
+     - 0.47 uA
+     - flow bench (row pd_logic_leakage, reported)
+
+Each planted fault is a patch that the sign-off applies to a copy. The
+table gives each with the row that caught it in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 40
+
+   * - Fault
+     - Slip
+     - Caught
+   * - miller_cap_on_wrong_resistor (layout)
+     - a Miller capacitor wired to the other nulling resistor
+     - lvs of citob_core
+   * - vcn_diode_at_cascode_size (circuit)
+     - the VCN diode drawn at the cascodes' size
+     - row headroom of citob_schematic
+   * - vbp_feed_half_width (circuit, model figure)
+     - the NMOS that feeds the VBP diode at half width, halving every PMOS
+       bias current
+     - row model_slew, 1.44 to 2.02 V/us, four corners under 2 V/us
+   * - ready_decoded_from_out_count (logic)
+     - READY decoded from OUT_COUNT, so it rises with OUT_EN
+     - row seq_bench, 326 failures

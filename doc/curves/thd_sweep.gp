@@ -11,12 +11,12 @@ if (!exists("STATS_records") || STATS_records < 10) {
     exit status 1
 }
 
-set terminal pngcairo size 640,400 font "Sans,9"
+set terminal pngcairo size 640,400 font "Sans,9" noenhanced
 set output "doc/thd_sweep.png"
 
 # ---- Axes ----
 set title "THD at 10 kHz, 10 kOhm in parallel with 20 pF: model lines, transistor points"
-set xlabel "Output swing (Vpp)"
+set xlabel "Swing at IN (Vpp), gain -0.995 with the 100 Ohm source"
 set ylabel "THD (dB)"
 set xrange [0:1.7]
 set yrange [-130:-20]
@@ -26,9 +26,10 @@ set datafile missing "none"
 
 # ---- Curves ----
 # Columns: corner, Vpp, model THD, transistor THD
+corners = "tt ss_cold ss_hot ff_cold ff_hot"
 pick(name, column) = (strcol(1) eq name) ? column(column) : NaN
-plot for [corner in "tt ss_cold ss_hot ff_cold ff_hot"] \
-         record using 2:(pick(corner, 3)) with lines lw 1.5 title corner, \
-     for [corner in "tt ss_cold ss_hot ff_cold ff_hot"] \
-         record using 2:(pick(corner, 4)) with points pt 7 ps 0.8 notitle, \
+plot for [i=1:5] record using 2:(pick(word(corners, i), 3)) \
+         with lines lw 1.5 lc i title word(corners, i), \
+     for [i=1:5] record using 2:(pick(word(corners, i), 4)) \
+         with points pt 7 ps 0.9 lc i notitle, \
      -60 with lines dt 2 lc rgb "black" title "-60 dB"

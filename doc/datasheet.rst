@@ -1,0 +1,463 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  CITOB class-AB pad driver datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================
+CITOB class-AB analog pad driver
+=====================================
+
+1 Description
+=============
+
+CITOB drives an on-chip analog signal off a SKY130 die. It is an inverting
+amplifier of gain -1 that takes a signal about mid-supply and drives 1.2 Vpp
+into 10 kOhm in parallel with 20 pF with THD below -80 dB at every corner.
+A floating complementary pair in the folded cascode sets both output gate
+drives and holds the output stage's quiescent current in a translinear loop.
+In power-down the output is at high impedance and the supply current stays
+below 1 uA. A wake-up sequencer releases the bias, the amplifier and the
+output in turn on fixed clock counts and raises READY once the output is
+valid.
+
+.. code-block:: text
+
+                 20k Rin            20k Rf
+      IN  ---/\/\/---+---------/\/\/----------+
+                     |                         |
+                     |  INM   citob_core       |
+                     +----|-\  PMOS LVT pair ->|
+      VCM ----------------|+/  NMOS folded     +------------ OUT
+                             |  cascode, class-AB
+                             |  pair, CS output,
+      IREF -> citob_bias ====+  Miller Cc + Rz
+               VBP VCP VCN VBN
+                  ^ BIAS_EN    ^ AMP_EN  ^ OUT_EN
+                  |            |         |
+      CLK  ---> citob_seq ---------------------------------> READY
+      PD   --->    ^ POR_N
+      VDD  ---> citob_por
+
+2 Pins
+======
+
+The top cell citob has the pins below. Logic levels are in the VDD domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+   * - IN
+     - input
+     - signal about VCM, into the 20 kOhm input resistor
+   * - OUT
+     - output
+     - pad output, high impedance in power-down
+   * - VCM
+     - input
+     - half-supply reference, drives MOS gates only
+   * - IREF
+     - input
+     - 10 uA reference current, sunk into an NMOS diode
+   * - CLK
+     - input
+     - 10 MHz clock for the sequencer, stopped inside in power-down
+   * - PD
+     - input
+     - power-down, active high, asynchronous
+   * - READY
+     - output
+     - high once OUT is valid after a wake-up
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - VCM
+     -
+     - VDD/2
+     -
+     - V
+   * - VCM source impedance
+     -
+     -
+     - 10
+     - kOhm
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Load resistance to VDD/2
+     - 10
+     -
+     -
+     - kOhm
+   * - Load capacitance, stable
+     -
+     - 20
+     - 50
+     - pF
+
+4 Electrical characteristics
+============================
+
+The table gives each figure's least, typical and greatest value over the
+five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.62 V, -40 C and 85 C, slow devices, high resistance and capacitance), and
+ff_cold and ff_hot (1.98 V, fast devices, low resistance and capacitance).
+Typical is tt. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
+parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from the
+named bench of ``signoff/citob.toml`` on the extracted core with the other
+blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, netlist
+   * - THD, 10 kHz, 1.2 Vpp
+     - -98.7
+     - -96.2
+     - -83.9
+     - dB
+     - -60 max
+     - thd, extracted
+   * - THD, 10 kHz, 1.4 Vpp
+     - -97.6
+     - -94.6
+     - -75.8
+     - dB
+     - -60 max (stretch)
+     - thd, extracted
+   * - Output swing at THD of -60 dB
+     - 1.53
+     - 1.73
+     - 1.93
+     - Vpp
+     -
+     - swing, extracted
+   * - Output clipping level, distance from each rail
+     - 7
+     -
+     - 28
+     - mV
+     -
+     - model fit, extracted
+   * - Signed gain, woken by the sequencer, 50 Ohm source
+     - -0.99987
+     - -0.99985
+     - -0.99979
+     -
+     - -1.01 to -0.99
+     - system, extracted
+   * - Output noise, 100 Hz to 1 MHz
+     - 71.5
+     - 78.7
+     - 86.1
+     - uVrms
+     - 150 max
+     - noise, extracted
+   * - Input offset, sigma, untrimmed (30 samples)
+     -
+     - 2.30
+     -
+     - mV
+     - 4 max
+     - offset, extracted
+   * - Phase margin, 50 pF
+     - 60.7
+     - 64.6
+     - 65.7
+     - deg
+     - 55 min
+     - stb, extracted
+   * - Gain margin, 50 pF
+     - 17.4
+     - 17.7
+     - 18.2
+     - dB
+     - 10 min
+     - stb, extracted
+   * - Loop unity-gain frequency
+     - 1.67
+     - 2.07
+     - 2.60
+     - MHz
+     -
+     - ugf, extracted
+   * - Closed-loop bandwidth, -3 dB
+     - 2.43
+     - 3.07
+     - 3.90
+     - MHz
+     -
+     - ugf, extracted
+   * - Slew rate, rising, 20% to 80% of a 1.2 V step
+     - 2.53
+     - 3.03
+     - 3.46
+     - V/us
+     -
+     - slew, extracted
+   * - Slew rate, falling
+     - 2.36
+     - 2.96
+     - 3.46
+     - V/us
+     -
+     - slew, extracted
+   * - Slew rate, steepest rising edge
+     - 2.66
+     - 3.14
+     - 3.62
+     - V/us
+     - 2 min
+     - model fit, extracted
+   * - Settling to 0.1% of a 1.2 V step, 20 pF
+     - 467
+     - 586
+     - 732
+     - ns
+     -
+     - settle, extracted
+   * - Settling to 0.1% of a 1.2 V step, 50 pF
+     - 527
+     - 606
+     - 638
+     - ns
+     -
+     - settle, extracted
+   * - PSRR, VDD to OUT, 1 kHz
+     - 55.3
+     - 74.7
+     - 76.3
+     - dB
+     -
+     - psrr, extracted
+   * - PSRR, VDD to OUT, 100 kHz
+     - 35.0
+     - 37.4
+     - 39.8
+     - dB
+     -
+     - psrr, extracted
+   * - Supply current, bias included
+     -
+     - 201
+     -
+     - uA
+     - 400 max
+     - iq, extracted
+   * - Supply current in power-down, ff_hot
+     -
+     -
+     - 0.227
+     - uA
+     - 1 max
+     - pd, extracted
+   * - Sequencer leakage in power-down, estimate
+     -
+     -
+     - 0.47
+     - uA
+     -
+     - flow, Liberty
+   * - Wake-up, PD released to READY with OUT settled
+     - 7.152
+     - 7.152
+     - 7.152
+     - us
+     - 10 max
+     - wake, extracted
+   * - Start-up from zero supply, PD low
+     - 4.15
+     - 4.15
+     - 5.05
+     - us
+     - 10 max
+     - startup, extracted
+   * - Start-up from zero supply, PD high, after release
+     - 7.152
+     - 7.152
+     - 7.152
+     - us
+     - 10 max
+     - startup, extracted
+   * - Model THD against the transistors, 1.2 Vpp
+     - 0.26
+     - 1.54
+     - 1.72
+     - dB
+     - 6 max
+     - model, model and extracted
+
+The worst power-down current is the transistors' 0.227 uA plus the
+sequencer's estimated leakage. The estimate comes from the routed
+sequencer's power report on the kit's ff 100 C 1.95 V library, which is
+hotter than the specification's 85 C, so the sum of 0.70 uA is high. The
+sequencer is simulated by d_cosim, which draws no current, so its leakage is
+not in the pd bench. The clipping levels are the DC transfer's extremes with
+IN driven to each rail. The settling benches at ss_cold and ff_cold find
+their operating point only through ngspice's transient fallback. Their
+records were read and hold OUT within 1 uV of VCM - 0.6 V for the
+microsecond before the step. The low PSRR at 1 kHz at ff_hot has not been
+traced to its path.
+
+5 Typical curves
+================
+
+Each curve is a PNG drawn by a gnuplot script in ``doc/curves/`` from data
+written by ``make curves`` (tt, extracted core) or ``make sweep`` (the model
+at every corner). The pictures are generated and committed with their
+scripts.
+
+.. figure:: thd_sweep.png
+
+   THD at 10 kHz against amplitude. The lines are the model fitted at each
+   corner and the points are the transistors with the extracted core, at
+   1.2 Vpp and 1.4 Vpp.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase with 10 kOhm in parallel with 50 pF, loop broken at
+   the core's output.
+
+.. figure:: noise_density.png
+
+   Output noise density, 441.6 nV/rtHz at 1 kHz and 86.5 nV/rtHz at 100 kHz.
+
+.. figure:: wake.png
+
+   Wake-up from PD release with IN at VCM + 0.6 V, with the sequencer in
+   d_cosim.
+
+6 Power-down and wake-up
+========================
+
+PD high resets the sequencer asynchronously, clears its four outputs at
+once, and stops its clock through a kit clock-gate cell. The bias shunts
+pull every bias gate to its rail and sink IREF to VSS, the output gates are
+pulled to the rails, and the feedback switch opens, so OUT is at high
+impedance and the load returns it to VDD/2. The power-on reset holds the
+same state until VDD is high enough for the bias and the logic.
+
+When PD falls, the release passes a two-stage synchroniser, and a
+saturating counter then sets each enable at its count. The table gives the
+counts and their times at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - Output
+     - Count after release
+     - Time
+     - Action
+   * - BIAS_EN
+     - 0
+     - 0.2 us
+     - bias generator starts and settles 2.2 to 3.0 us later
+   * - AMP_EN
+     - 20
+     - 2.2 us
+     - input stage and folded branches start, output still off
+   * - OUT_EN
+     - 40
+     - 4.2 us
+     - output stage and feedback switch on, OUT slews to its level
+   * - READY
+     - 70
+     - 7.2 us
+     - OUT valid
+
+At and after READY, OUT stays within 0.002 mV of its final value at every
+corner (wake bench, worst at ss_hot). At tt it settles about 0.5 us after
+OUT_EN (wake curve of section 5). The bias settling times are the model
+fit's time from BIAS_EN to the last bias line entering a 1% band.
+
+7 Application notes
+===================
+
+VCM drives MOS gates only and carries no DC current. Its source impedance
+adds its own thermal noise to OUT with the noise gain of 2, about 26 uVrms
+over 100 Hz to 1 MHz for 10 kOhm at 27 C. The block benches feed VCM
+through 5 kOhm and the system benches through 10 kOhm, so every figure above
+includes that noise. A source impedance above 10 kOhm has not been
+characterised.
+
+IREF is 10 uA into an NMOS diode at about one threshold above VSS. In
+power-down a switch shunts IREF to VSS, so the reference must tolerate its
+output being held near 0 V. The supply current figures do not include IREF.
+
+The load is rated at 10 kOhm or more to VDD/2 and up to 50 pF. A load
+returned to VSS or VDD draws DC current through the output devices and
+shifts the clipping levels, and it has not been characterised. The output
+holds 1.2 Vpp at THD below -80 dB at every corner, and 1.4 Vpp below -75 dB.
+
+8 Layout
+========
+
+The core, from the input stage to the output stage, is drawn by
+``layout/citob_core.tcl`` from the kit's device generators in two rows that
+face one routing channel, 277 um by 46 um (12,857 um2). The input pair is a
+common-centroid ABBA array with dummies, and the floating NMOS pair and its
+left-branch copy form a second ABBA group. The Miller capacitors and nulling
+resistors sit beside the output pair. The core passes both DRC decks and
+LVS, and every figure of section 4 marked extracted uses its
+capacitance-only extraction. The bias generator, feedback network, power-on
+reset and sequencer are not drawn.
+
+.. figure:: citob_core_layout.png
+
+   citob_core as drawn, generated from the GDS by ``doc/citob_core_layout.py``.
+
+9 Sources of the figures
+========================
+
+Section 4 comes from one ``make test`` run of commit 4cbe8fc, whose three
+configurations ended SIGNOFF PASS, and the clean-clone CI run of the
+committed datasheet printed the same figures (README, section 1). The model
+curves and ``doc/records/`` come from ``make sweep`` and ``make spectrum`` on
+the same commit, with only README edits uncommitted, which the records note. The noise figure is the ``.noise`` analysis of the
+amplifier with its enables held static, as ngspice has no periodic noise
+analysis, so it is an estimate for the clocked system.

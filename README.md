@@ -40,14 +40,18 @@ capacitors and nulling resistors close the row beside the output pair.
 
 ## 1 Results
 
-All figures below come from one `make test` run on a clean clone, which runs
-`signoff run` on each configuration in `signoff/` and took 556 s of wall time
-on 8 cores. Its longest bench was system at ff_cold, about 7 minutes. Each
-figure is the worst over the corners that its row names (tt, ss_cold, ss_hot,
-ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates citob_core as
-extracted from its layout (capacitance only), with the other blocks as
-schematics. The rows in `signoff/citob_schematic.toml` read device
-quantities, so they run on the schematic.
+All figures below come from one `make test` run of commit 4cbe8fc, which
+runs `signoff run` on each configuration in `signoff/`. Each of the three
+configurations ended `SIGNOFF PASS`, and `signoff/pending` is empty. A
+clean-clone CI run of the commit that holds this README printed the same
+figures, took WALL_TIME s of wall time on 8 cores, and ended each
+configuration with `SIGNOFF PASS`; its longest bench was LONGEST_BENCH.
+Each figure is the worst over the corners that its row names (tt, ss_cold,
+ss_hot, ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates
+citob_core as extracted from its layout (capacitance only), with the other
+blocks as schematics. The rows in `signoff/citob_schematic.toml` read device
+quantities, so they run on the schematic. The datasheet (`doc/datasheet.rst`)
+gives least, typical and greatest values of every figure.
 
 The specification's rows and the project's rows of `signoff/citob.toml` are
 these.
@@ -64,15 +68,28 @@ these.
 | Wake-up, PD release to READY, OUT settled | 10 us max | 7.15 us | ss_cold | extracted core | met |
 | Start-up from zero supply, PD low and high | 10 us max | 7.15 us | ss_cold, PD high | extracted core | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | -0.9998 | ff_hot | extracted core | met |
+| Model THD against the transistors, 1.2 Vpp | 6 dB max | 1.72 dB | ff_cold | model, extracted core | met |
+| Sequencer bench around the model | 0 failures | 0 of 3,799 checks | | RTL and model | met |
+| Sequencer reset test in Icarus | 0 unknown outputs | 0 of 4,800 samples | | RTL | met |
+| Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | 77.653 ns | | routed sequencer | met |
+| Stock flow, hold slack | 0 ns min | 0.159 ns | | routed sequencer | met |
+| Stock flow, routing and DRC violations | 0 max | 0 | | routed sequencer | met |
+| Sequencer outputs high under reset | 0 max | 0 | | RTL | met |
+| Steepest rising edge, model fit | 2 V/us min | 2.66 V/us | ss_cold | extracted core | met |
 | THD under mismatch, 1.2 Vpp | -60 dB max | -83.2 dB | ss_cold, 10 samples | extracted core | met |
 | THD, fast and hot at 1.62 V | -60 dB max | -90.8 dB | ff_hot at 1.62 V | extracted core | met |
 | OUT error at and after READY | 1 mV max | 0.002 mV | ss_hot | extracted core | met |
 | OUT move during wake | 550 mV min | 597.2 mV | ff_hot | extracted core | met |
 | THD at 1.2 Vpp, typical (stretch) | -72 dB max | -96.2 dB | tt | extracted core | met |
 | THD at 1.4 Vpp (stretch) | -60 dB max | -75.8 dB | ss_hot | extracted core | met |
+| Sequencer leakage, PD high (reported) | none | 0.47 uA | ff 100 C 1.95 V Liberty | routed sequencer | reported |
 | Core area (reported) | none | 12,857 um2 | | layout, 277 um by 46 um | reported |
-| Model against transistors | 6 dB max | none | | | not built |
-| Sequencer bench, reset test, flow | 0 failures, no negative slack | none | | | not built |
+
+The datasheet rows of `signoff/citob.toml` (PSRR, slew rate, settling,
+swing at -60 dB THD, unity-gain frequency and bandwidth) are stretch rows
+with no bound, printed at every corner. Four planted faults, two in
+circuits, one in the layout and one in the logic, are each caught by their
+row, as the design review lists.
 
 The same run gave these rows of the other two configurations.
 
@@ -86,11 +103,9 @@ The same run gave these rows of the other two configurations.
 | Core supply current, unity follower | 40 to 300 uA | 131.5 to 205.6 uA | ss_cold, ff_hot | extracted core | met |
 
 `signoff/citob_core.toml` also finds no DRC error in the kit's KLayout deck or
-in Magic's rules, and an LVS match of 42 devices and 13 ports, and it ends
-SIGNOFF PASS, as does `signoff/citob_schematic.toml`. The rows that are not
-built yet stand in `signoff/pending`, so `signoff/citob.toml` ends `SIGNOFF
-OPEN`. The crossings of process, supply, temperature and passives, with
-their figures, are in the design review.
+in Magic's rules, and an LVS match of 42 devices and 13 ports. The crossings
+of process, supply, temperature and passives, with their figures, are in the
+design review.
 
 ## 2 Use
 
@@ -100,8 +115,16 @@ printing its figures. `make layout` runs the Magic script of the core and
 writes its cells and GDS into `build/layout/`, from which signoff extracts
 the netlist that the benches simulate. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
-as CI does through `.ci/run`. `make picture` redraws the layout picture
-`doc/citob_core_layout.png` from the built GDS.
+as CI does through `.ci/run`, after `make check` has run the known-answer
+tests of the THD and settling measurement.
+
+Four more targets are too long for CI, and each writes what it made.
+`make sweep` fits the model at every corner and records THD from 0.1 to
+1.6 Vpp in `doc/records/sweep.txt`, with the transistors at 1.2 and 1.4 Vpp,
+and `make spectrum` records 64 coherent periods at 1.2 Vpp in
+`doc/records/spectrum.txt`. `make curves` writes the data of the datasheet's
+curves and draws them with gnuplot, and `make picture` redraws the layout
+picture `doc/citob_core_layout.png` from the built GDS.
 
 The project needs these tools on the path:
 
@@ -113,6 +136,9 @@ The project needs these tools on the path:
 | Magic | Draws the core from the kit's device generators, and extracts it for signoff |
 | Netgen, KLayout | LVS and DRC inside signoff; KLayout's Python module also draws the layout picture |
 | SKY130A under `$PDK_ROOT` | Device models and sky130_fd_sc_hd cells |
+| OpenROAD, Yosys, the flow scripts under `$FLOW_HOME` | The stock flow of the sequencer on sky130hd |
+| tclsh and tcllib | The model fit, the measurement, the sequencer bench and the flow script |
+| gnuplot | The datasheet's curves (`make curves`, not CI); the Debian package gnuplot-nox |
 
 ## 3 Files
 
@@ -120,9 +146,12 @@ The project needs these tools on the path:
 |------|----------|
 | `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob (the levels above) |
 | `rtl/` | citob_seq and its d_cosim wrapper |
-| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc) |
-| `benches/char/` | Characterisation decks of citob_por and citob_fb, run by hand |
+| `model/` | The real-number model `citob_model.sv`, its sine testbench, the fit script `fit.tcl` with its decks in `model/fit/`, and `sweep.tcl` for the amplitude sweep and long spectra |
+| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
+| `benches/char/`, `benches/curves/` | Characterisation decks of citob_por and citob_fb, and the decks that write the datasheet's curve data, run by hand or by `make curves` |
+| `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records |
+| `flow/` | The stock OpenROAD flow of citob_seq on sky130hd: script, timing session, configuration and constraints |
 | `layout/` | citob_core.tcl, the Magic script that places and wires the core |
 | `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
-| `tests/faults/` | Planted faults, each a patch that the sign-off applies to a copy |
-| `doc/` | Design review, design notes, and the generated layout picture with its script |
+| `tests/` | `measure_test.tcl` and its records in `tests/cases/` (written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
+| `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
