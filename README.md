@@ -43,9 +43,11 @@ capacitors and nulling resistors close the row beside the output pair.
 All figures below come from one `make test` run of commit 4cbe8fc, which
 runs `signoff run` on each configuration in `signoff/`. Each of the three
 configurations ended `SIGNOFF PASS`, and `signoff/pending` is empty. A
-clean-clone CI run of the commit that holds this README printed the same
-figures, took WALL_TIME s of wall time on 8 cores, and ended each
-configuration with `SIGNOFF PASS`; its longest bench was LONGEST_BENCH.
+clean-clone CI run of commit 04d8936 (the same circuits, benches and
+configurations, with the datasheet added) printed the same figures in every
+row, ended each configuration with `SIGNOFF PASS`, and took 1127 s of wall
+time in `make test` on 8 cores. Its longest bench was system at ff_cold,
+about 8.4 minutes from its run folder's file times.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
 ss_hot, ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates
 citob_core as extracted from its layout (capacitance only), with the other
