@@ -61,6 +61,9 @@ check:
 # points are taken, and the results go to doc/records/ with their command.
 RECORDS := $(BUILD)/records
 
+# Both are remade on every call, since the fit must match the sources.
+.PHONY: $(RECORDS)/fit $(RECORDS)/thd
+
 $(RECORDS)/fit: rtl layout
 	rm -rf $@
 	mkdir -p $(RECORDS)
@@ -69,7 +72,7 @@ $(RECORDS)/fit: rtl layout
 $(RECORDS)/thd: layout
 	rm -rf $@
 	mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) thd --at vpp=1.2,1.4 --out $@ -j 4 > $@.log 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) thd --at vpp=1.2,1.4 --samples 0 --out $@ -j 4 > $@.log 2>&1 || true
 
 sweep: $(RECORDS)/fit $(RECORDS)/thd
 	tclsh model/sweep.tcl sweep $(RECORDS)/fit/spec/model $(RECORDS)/thd/spec/thd doc/records/sweep.txt
