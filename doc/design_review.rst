@@ -413,9 +413,10 @@ gives the model's agreement at each corner.
      - 1.46 dB
      - 6 dB
 
-At 1.4 Vpp, which no fit uses, ``make sweep`` gives the model within 1.0 dB
-of the transistors' thd bench at every corner (ss_hot: -74.8 dB against
--75.8 dB). The sequencer and its checks gave these results.
+At 1.4 Vpp, which no fit uses, ``make sweep`` gives the model within 1.8 dB
+of the transistors' thd bench at every corner (ff_cold: -99.3 dB against
+-97.6 dB, ss_hot: -74.8 dB against -75.8 dB). The sequencer and its checks
+gave these results.
 
 .. list-table::
    :header-rows: 1
