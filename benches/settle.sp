@@ -4,22 +4,16 @@ CITOB settling of a 1.2 V output step
 * ----------------------------------------------------------------------------
 * settle.tcl measures both records from 1 us, so step_at must not move
 * without it.
-.include analog_supplies.inc
+.include analog_fixture.inc
 .param vdd=1.8
-.param cload=20p
 
 * ---- Step ----
 .param step_at = 1u
 .param edge    = 5n
 
-* ---- Signal source and load ----
+* ---- Signal ----
 * IN falls, so OUT rises from VCM - 0.6 V to VCM + 0.6 V.
 VIN     INSRC   0       pwl(0 {vdd/2+0.6} {step_at} {vdd/2+0.6} {step_at+edge} {vdd/2-0.6})
-RIN     INSRC   IN      100
-RL      OUT     LOADMID 10k
-CL      OUT     0       {cload}
-
-XDUT    VDD 0 IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
 
 .save v(out)
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13

@@ -5,20 +5,12 @@ CITOB unity-gain frequency and closed-loop bandwidth
 * The loop is broken between CORE_OUT and OUT as in stb.sp. With both
 * injections at zero the break is a short, so the third sweep is the closed
 * loop.
-.include analog_supplies.inc
+.include loop_fixture.inc
 .param vdd=1.8
+.param cload=20p
 
-* ---- Signal source and rated load ----
+* ---- Signal ----
 VIN     INSRC   0       dc {vdd/2} ac 0
-RIN     INSRC   IN      100
-RL      OUTB    LOADMID 10k
-CL      OUTB    0       20p
-
-XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
-
-* ---- Injection at the break ----
-VX      OUTB    OUTA    dc 0 ac 1
-IX      0       OUTB    dc 0 ac 0
 
 .control
 set noaskquit

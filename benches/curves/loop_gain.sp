@@ -4,20 +4,12 @@ CITOB loop gain and phase at 50 pF, curve data
 * ----------------------------------------------------------------------------
 * The loop is broken as in stb.sp. The record goes to build/curves, which
 * must exist before the run, since a failed wrdata does not stop ngspice.
-.include ../analog_supplies.inc
+.include ../loop_fixture.inc
 .param vdd=1.8
+.param cload=50p
 
-* ---- Signal source and load, 50 pF ----
+* ---- Signal ----
 VIN     INSRC   0       {vdd/2}
-RIN     INSRC   IN      100
-RL      OUTB    LOADMID 10k
-CL      OUTB    0       50p
-
-XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
-
-* ---- Injection at the break ----
-VX      OUTB    OUTA    dc 0 ac 1
-IX      0       OUTB    dc 0 ac 0
 
 .control
 set noaskquit

@@ -3,17 +3,10 @@
 * ----------------------------------------------------------------------------
 * The loop is broken between CORE_OUT and OUT as in the stability bench,
 * with the rated load.
-.include ../../benches/analog_supplies.inc
+.include ../../benches/loop_fixture.inc
+.param cload=20p
 
 VIN     INSRC   0       {vdd/2}
-RIN     INSRC   IN      100
-RL      OUTB    LOADMID 10k
-CL      OUTB    0       20p
-
-XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
-
-VX      OUTB    OUTA    dc 0 ac 1
-IX      0       OUTB    dc 0 ac 0
 
 .csparam vdd_level = {vdd}
 .options reltol=1e-6

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* loop_fixture.inc  Loop broken between CORE_OUT and OUT, with its load
+* ----------------------------------------------------------------------------
+* Each bench that includes this defines VIN from INSRC to ground and the
+* load capacitance cload.
+.include analog_supplies.inc
+
+* ---- Source impedance and load ----
+RIN     INSRC   IN      100
+RL      OUTB    LOADMID 10k
+CL      OUTB    0       {cload}
+
+XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+
+* ---- Injection at the break ----
+VX      OUTB    OUTA    dc 0 ac 1
+IX      0       OUTB    dc 0 ac 0
