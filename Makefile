@@ -24,7 +24,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/citob_core.gds
 
-$(BUILD)/layout/citob_core.gds: layout/citob_core.tcl
+$(BUILD)/layout/citob_core.gds: layout/citob_core.tcl layout/rows.tcl
 	rm -rf $(dir $@)
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(BUILD)/layout/magic.log 2>&1 </dev/null

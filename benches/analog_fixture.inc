@@ -11,4 +11,4 @@ RIN     INSRC   IN      100
 RL      OUT     LOADMID 10k
 CL      OUT     0       {cload}
 
-XDUT    VDD 0 IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+XDUT    VDD 0 IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N UNITY citob_analog

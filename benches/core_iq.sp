@@ -21,10 +21,14 @@ VAEN    AMP_EN   0        {vdd}
 VAENB   AMP_ENB  0        0
 VOEN    OUT_EN   0        {vdd}
 VOENB   OUT_ENB  0        0
+VFEN    FOL_EN   0        0
+VFENB   FOL_ENB  0        {vdd}
 
 * ---- Bias and core as a unity follower ----
-XBIAS   VDD 0 IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN citob_bias
-XDUT    VDDCORE 0 VCM OUT OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB citob_core
+* The follower's stage is off, with its inputs at VCM and OUT.
+XBIAS   VDD 0 IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN FOL_EN VSW citob_bias
+XDUT    VDDCORE 0 VCM OUT OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB
++       VCM OUT VSW FOL_EN FOL_ENB citob_core
 
 * ---- Load at mid-supply ----
 RL      OUT      MID      10k

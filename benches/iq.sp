@@ -6,6 +6,10 @@ CITOB quiescent supply current after wake-up
 .include "../circuits/citob.spice"
 .include "../circuits/citob_analog.spice"
 
+* ---- Mode ----
+* unity = 0 is the inverting amplifier and unity = 1 the follower.
+.param unity = 0
+
 * ---- Supplies and references ----
 vdd        VDD      0        {vdd}
 vmid       MID      0        {vdd/2}
@@ -13,13 +17,15 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        {vdd}
 iref       REF_SUP  IREF     10u
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 vclk       CLK_SRC  0        pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk       CLK_SRC  CLK      50
 vpd        PD_SRC   0        pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        {vdd/2}
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       {unity*vdd}
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 vload      LOAD_MID 0        {vdd/2}
@@ -27,7 +33,7 @@ rl         OUT      LOAD_MID 10k
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam vdd_level = {vdd}
 

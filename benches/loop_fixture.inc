@@ -10,7 +10,7 @@ RIN     INSRC   IN      100
 RL      OUTB    LOADMID 10k
 CL      OUTB    0       {cload}
 
-XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+XDUT    VDD 0 IN OUTB OUTA VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N UNITY citob_analog
 
 * ---- Injection at the break ----
 VX      OUTB    OUTA    dc 0 ac 1

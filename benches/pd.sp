@@ -6,6 +6,10 @@ CITOB power-down supply current and output isolation
 .include "../circuits/citob.spice"
 .include "../circuits/citob_analog.spice"
 
+* ---- Mode ----
+* unity = 0 is the inverting amplifier and unity = 1 the follower.
+.param unity = 0
+
 * ---- Supplies and references ----
 * IREF has its own supply, so IDD holds only what the IP draws.
 vdd        VDD      0        {vdd}
@@ -14,7 +18,7 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        {vdd}
 iref       REF_SUP  IREF     10u
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 * The clock keeps running in power-down. IN rests at VCM until 5 us, then
 * carries a 10 kHz, 1.2 Vpp sine.
 vclk       CLK_SRC  0        pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -23,6 +27,8 @@ vpd        PD_SRC   0        {vdd}
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        sin({vdd/2} 0.6 10k 5u)
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       {unity*vdd}
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 * vout_meter reads the current out of OUT, which RL holds at mid-supply.
@@ -32,7 +38,7 @@ vload      LOAD_MID 0        {vdd/2}
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .control
 save i(vdd) i(vout_meter) v(OUT) v(READY)

@@ -9,8 +9,10 @@ CITOB start-up from zero supply
 * ---- Conditions ----
 * pd0 = 0 holds PD low, and READY is timed from the end of the ramp.
 * pd0 = 1 holds PD high until 5 us after the ramp, and READY is timed from
-* the release.
+* the release. unity = 1 selects the follower, with UNITY rising with the
+* supply.
 .param pd0       = 0
+.param unity     = 0
 .param ramp_end  = 10u
 .param pd_hold   = 5u
 .param run_end   = 27u
@@ -23,7 +25,7 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        pwl(0 0 {ramp_end} {vdd})
 iref       REF_SUP  IREF     pwl(0 0 {ramp_end} 10u)
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 vclk_unit  CLK_UNIT 0        pulse(0 1 50n 1n 1n 49n 100n)
 bclk       CLK_SRC  0        v = v(VDD)*v(CLK_UNIT)
 rclk       CLK_SRC  CLK      50
@@ -31,6 +33,8 @@ vpd        PD_SRC   0        pwl(0 0 {ramp_end} {pd0*vdd} {ramp_end+pd_hold} {pd
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        pwl(0 0 {ramp_end} {vdd/2+0.6})
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       pwl(0 0 {ramp_end} {unity*vdd})
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 vload      LOAD_MID 0        pwl(0 0 {ramp_end} {vdd/2})
@@ -38,11 +42,12 @@ rl         OUT      LOAD_MID 10k
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam vdd_level  = {vdd}
 .csparam ready_from = {ramp_end + pd0*pd_hold}
 .csparam run_end    = {run_end}
+.csparam mode_sign  = {2*unity-1}
 
 .control
 save v(OUT) v(READY)
@@ -50,7 +55,7 @@ tran 10n 27u 0 10n
 
 let half       = vdd_level/2
 let tail_start = run_end - 0.5u
-let expected   = vdd_level/2 - 0.6
+let expected   = vdd_level/2 + 0.6*mode_sign
 let failures   = 0
 
 * ---- READY edge ----

@@ -6,6 +6,10 @@ CITOB whole circuit woken by the sequencer, gain at 10 kHz
 .include "../circuits/citob.spice"
 .include "../circuits/citob_analog.spice"
 
+* ---- Mode ----
+* unity = 0 is the inverting amplifier and unity = 1 the follower.
+.param unity = 0
+
 * ---- Supplies and references ----
 vdd        VDD      0        {vdd}
 vmid       MID      0        {vdd/2}
@@ -13,7 +17,7 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        {vdd}
 iref       REF_SUP  IREF     10u
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 * The sine runs from the start. PD is released at 1 us, READY follows near
 * 8.2 us, and fourier takes the last whole period, 100 to 110 us.
 vclk       CLK_SRC  0        pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -22,6 +26,8 @@ vpd        PD_SRC   0        pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        sin({vdd/2} 0.6 10k)
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       {unity*vdd}
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 vload      LOAD_MID 0        {vdd/2}
@@ -29,7 +35,7 @@ rl         OUT      LOAD_MID 10k
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam vdd_level = {vdd}
 

@@ -15,6 +15,10 @@ CITOB wake-up from power-down with the sequencer
 .param end_low      = 33u
 .param in_swap      = 16u
 
+* ---- Mode ----
+* unity = 0 is the inverting amplifier and unity = 1 the follower.
+.param unity        = 0
+
 * ---- Supplies and references ----
 vdd        VDD      0        {vdd}
 vmid       MID      0        {vdd/2}
@@ -22,7 +26,7 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        {vdd}
 iref       REF_SUP  IREF     10u
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 vclk       CLK_SRC  0        pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk       CLK_SRC  CLK      50
 vpd        PD_SRC   0        pwl(0 {vdd} {release_high} {vdd} {release_high+1n} 0
@@ -31,6 +35,8 @@ vpd        PD_SRC   0        pwl(0 {vdd} {release_high} {vdd} {release_high+1n} 
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        pwl(0 {vdd/2+0.6} {in_swap} {vdd/2+0.6} {in_swap+1n} {vdd/2-0.6})
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       {unity*vdd}
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 vload      LOAD_MID 0        {vdd/2}
@@ -38,7 +44,7 @@ rl         OUT      LOAD_MID 10k
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 * ---- Supply current sense ----
 * IDD is low-passed over about one clock period, so the kit cells' edge
@@ -52,6 +58,7 @@ cidd       IDD_SENSE 0       100p
 .csparam end_high     = {end_high}
 .csparam release_low  = {release_low}
 .csparam end_low      = {end_low}
+.csparam mode_sign    = {2*unity-1}
 
 .control
 save v(OUT) v(READY) v(IDD_SENSE) v(xdut.out_en) v(xdut.xanalog.xcore.pg) v(xdut.xanalog.xcore.ng)
@@ -65,8 +72,8 @@ let release[0]  = release_high
 let release[1]  = release_low
 let finish[0]   = end_high
 let finish[1]   = end_low
-let expected[0] = vdd_level/2 - 0.6
-let expected[1] = vdd_level/2 + 0.6
+let expected[0] = vdd_level/2 + 0.6*mode_sign
+let expected[1] = vdd_level/2 - 0.6*mode_sign
 let half = vdd_level/2
 
 let wake_worst = 0

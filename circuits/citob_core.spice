@@ -2,15 +2,74 @@
 * citob_core.spice  Folded-cascode class-AB amplifier core
 * ----------------------------------------------------------------------------
 
-.subckt citob_core VDD VSS INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB
+.subckt citob_core VDD VSS INP INM OUT VBP VCP VCN VBN AMP_EN SPEC_ENB OUT_EN OUT_ENB
++ IN SENSE VSW FOL_EN FOL_ENB
 
 * ---- Input stage ----
 * The pair runs in weak inversion (W/L 400) with its well on the common
 * source, so VSG stays near 0.6 V and the tail keeps its headroom at ss_cold.
-XMTSW   TS    AMP_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMTSW   TS    SPEC_ENB VDD VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMT     CS    VBP   TS    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 XM1     FL    INM   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
 XM2     FR    INP   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+
+* ---- Follower input stage, PMOS pair ----
+* Same tail as the inverting pair, so every folded branch carries the same
+* current in both modes. The pair is 900 um2 a device for the offset step
+* at the handover.
+XMFTSW  TF    FOL_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMFT    CSF   VBP   TF    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=300 l=3    nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=300 l=3    nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+
+* ---- Idle follower pair ----
+* Both gates swing in the inverting mode while FL and FR sit near VSS. The
+* idle pair's common source goes to VSS and its well to VDD, where the
+* body effect keeps it off at the troughs. A floating common source
+* follows the gates and pumps charge into FL and FR instead.
+XCFDN   CSF   FOL_ENB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWFS    WF    FOL_ENB CSF  WF   sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWFU    WF    FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Current switch and NMOS tail ----
+* The switch takes the tail once CSF rises a switch VSG above VSW, and the
+* NMOS mirror hands the same current to the NMOS pair.
+XMSW    NTD   VSW   CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
+XMNTD   NTD   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
+XMNT    CSN   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
+XMNTOFF NTD   FOL_ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCNUP   CSN   FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Follower input stage, NMOS pair ----
+* Moderate inversion at W/L 11 brings its gm down to the PMOS pair's and
+* raises its VGS, so the drains stay saturated with IN at VDD.
+XMFN1   DR    SENSE CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=90  l=8    nf=5  ad=13.05 as=13.05 pd=93.60 ps=93.60
+XMFN2   DL    IN    CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=90  l=8    nf=5  ad=13.05 as=13.05 pd=93.60 ps=93.60
+
+* ---- PMOS mirrors into the folding nodes ----
+* Wide-swing cascoded mirrors. The diode is taken at the cascode's drain,
+* so DL and DR sit one weak-inversion VSG below VDD, where the NMOS pair
+* stays saturated with IN at VDD. Both bottom devices see the same VDS,
+* so the copy holds while the folding nodes sit near VSS.
+XMDL    MDL   DL    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
+XMCDL   DL    VCF   MDL   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMOL    MOL   DL    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
+XMCOL   FL    VCF   MOL   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMDR    MDR   DR    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
+XMCDR   DR    VCF   MDR   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMOR    MOR   DR    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
+XMCOR   FR    VCF   MOR   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
+XDLUP   DL    FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRUP   DR    FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Mirror cascode bias ----
+* A narrow LVT diode at a far higher current density than the cascodes,
+* so VCF sits a cascode VSG plus about 0.15 V below VDD and the bottom
+* devices keep that much VDS at every corner.
+XMCB    VCF   VCF   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCBN   VCF   VBN   CBS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCBE   CBS   FOL_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCBU   VCF   FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Folding sinks and NMOS cascodes ----
 * Sinks are 120 um2 at L = 2 um for flicker noise and offset.
@@ -29,7 +88,11 @@ XMLC1   L1    VCP   PL    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 a
 XMLC2   PG    VCP   PR    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 
 * ---- Floating current source, left branch ----
-XMFPL   L2F   VAP   L1    L1    sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
+* The PMOS is 2/5 of its twin XMFP. ML1 runs at a lower current density
+* than XSP1, so a full-size PMOS here took the whole branch at ff_hot and
+* cut XMFNL off. L2 was then left undriven and carried the supply ripple
+* into FL.
+XMFPL   L2F   VAP   L1    L1    sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMFNL   L1    VAN   L2F   VSS   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5        ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSWFL   L2F   OUT_EN L2   VSS   sky130_fd_pr__nfet_01v8     w=6   l=0.15       ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -69,10 +132,34 @@ XMON    OUT   NG    FS    VSS   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5  nf=4  a
 XFTR    FS    OUT_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 
 * ---- Miller compensation ----
+* The nulling resistors are 1.7 kOhm, which puts the zero below the
+* crossover and lifts the phase margin to about 65 deg in both modes.
 XCCP    PG    RZP               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
-XRZP    RZP   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=3
+XRZP    RZP   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=6
 XCCN    NG    RZN               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
-XRZN    RZN   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=3
+XRZN    RZN   OUT   VSS         sky130_fd_pr__res_high_po   w=1.41 l=6
+
+* ---- Follower Miller capacitors ----
+* The follower's feedback factor is 1, so the Miller capacitance doubles
+* with it and the crossover stays where the inverting mode has it. The
+* switches sit on the output side, where an open switch leaves only the
+* bottom-plate capacitance on PG and NG. They are wide because their
+* resistance adds to RZP and RZN, and at ss_cold with OUT near mid-supply
+* a T-gate barely conducts. LVT switches would leak at ff_hot in the
+* inverting mode and make the idle capacitor distort.
+XCFP    PG    CFP               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
+XSFPN   CFP   FOL_EN RZP  VSS   sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
+XSFPP   CFP   FOL_ENB RZP VDD   sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93
+XCFN    NG    CFN               sky130_fd_pr__cap_mim_m3_1  w=45  l=45
+XSFNN   CFN   FOL_EN RZN  VSS   sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
+XSFNP   CFN   FOL_ENB RZN VDD   sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93
+
+* ---- Idle follower capacitors ----
+* In the inverting mode each idle capacitor is shorted across itself.
+* Left floating, its lower plate rode on PG or NG into a junction at the
+* crest and distorted at ff_hot.
+XCFPS   CFP   FOL_EN  PG  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFNS   CFN   FOL_ENB NG  VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Output-gate pulls ----
 XPGUP   PG    OUT_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -236,3 +236,94 @@ specification's 85 C, so the estimate is high.
 A reset set by a declaration initializer (logic pd = 1'b1) has no edge, so
 the flops miss it and stay unknown without a clock. The reset test drives
 its resets from an initial block.
+
+6 Follower mode
+===============
+
+Each failure below was seen with ``signoff sim`` of the named bench on the
+schematic, at the corners given.
+
+6.1 Mirrors copying high
+------------------------
+
+The first PMOS mirrors that carry the NMOS pair's current into FL and FR had
+no cascode. Their diodes sat at about 0.41 V VSD and their outputs at 1.5 V,
+since the folding nodes rest near 0.22 V, so the copy came out 42 % high at
+tt. The branch currents then moved with the split between the pairs, and
+the output pair's Iq varied by 47 % over the input range (follow_op, tt). An
+output cascode gated from VCP left the copy 15 % low at ss_cold and 8 % high
+at ff_hot. The mirrors are now wide-swing cascoded mirrors with their own
+gate bias VCF, which gives both bottom devices the same VSD, and the Iq
+varies by 7.5 % or less at five corners.
+
+6.2 Mirror cascode bias
+-----------------------
+
+VCF comes from one narrow LVT diode. At W 1 um, L 4 um the bottom devices
+kept 0.2 to 0.3 V but the diode-side cascode kept only 27 mV at ff_hot and
+the copy was 10 % high there. At W 4 um, L 1 um and W 2 um, L 1 um the
+bottom devices fell to 6 and 40 mV, into triode. At W 1 um, L 1.5 um the
+bottom devices keep 0.12 V or more and the cascodes 0.09 V or more at
+ss_cold and ff_hot, which is as far as the 0.22 V of VSG at ff_hot allows.
+
+6.3 Unequal pair transconductance
+---------------------------------
+
+With the NMOS pair at W/L 720 in weak inversion its gm over Id was 28 /V
+against 17.7 /V for the PMOS pair, and with the mirror error of 6.1 the loop
+crossed at 4.2 MHz with the NMOS pair against 2.2 MHz with the PMOS pair
+(follow_loop, tt, 53 deg of phase margin). The NMOS pair now runs in moderate
+inversion (W 90 um, L 8 um), which also raises its VGS and its drain
+headroom with IN at VDD, and the PMOS pair is W 300 um, L 3 um. The input
+stage's gm varies by 9.8 % or less over the input range at five corners.
+
+6.4 Idle follower pair in the inverting mode
+--------------------------------------------
+
+Both gates of the follower's PMOS pair swing in the inverting mode (IN and
+OUT), while its drains sit on FL and FR near 0.22 V. With its common source
+floating the pair pumped charge into FL and FR at the troughs, and THD at
+ff_hot and 1.62 V fell to -61.2 dB. Clamping the common source
+to VSS with the well still on it made -57.7 dB, because the well then
+forward-biased the drains. A well on VDD fixed the inverting mode but pushed
+the handover at ss_cold down to IN of 0.57 V, where the NMOS tail is still
+in triode. The well is now switched: it is the common source while the
+follower runs and VDD while it is idle, and the common source is clamped to
+VSS only when idle. THD at ff_hot and 1.62 V is back at -89.2 dB.
+
+6.5 Clamped tail of the inverting pair
+--------------------------------------
+
+Clamping the inverting pair's common source to VSS in the follower mode put
+its well 0.22 V below FL, and with IN at 0.2 V its FL-side terminal
+conducted. The follower's offset at ff_hot moved by 3.7 mV there (22 mV of
+shift in all). The clamp was removed, so the inverting pair's common source
+floats while the follower runs, as it does in power-down. The follower's
+THD at ff_hot is -69.0 dB with it against -69.5 dB with the pair removed.
+
+6.6 Follower Miller capacitor switches
+--------------------------------------
+
+The switches of the follower's Miller capacitors add to RZP and RZN. At
+ss_cold with OUT near mid-supply the first T-gates (W 10 um and 20 um)
+barely conducted, and the crossover rose from 2.0 to 3.3 MHz between 0.85
+and 1.0 V (follow_loop, a crossover spread of 0.54). LVT switches fixed the
+spread but leaked at ff_hot in the inverting mode, where THD at 1.62 V fell
+to -70.1 dB. Standard switches at eight times the first width give a spread
+of 0.098 or less. The idle capacitors' lower plates still rode on PG and NG
+into a junction at the crest (-75.5 dB at ff_hot and 1.62 V), and each is
+now shorted across itself while idle.
+
+6.7 Offset step between the pairs
+---------------------------------
+
+The step at the handover has a sigma of 1.06 mV over 30 samples at tt
+(follow_offset), against 0.7 mV. A run with ideal mirrors gives 0.51 mV, so
+the two mirrors carry about three quarters of the variance. Two further
+attempts were recorded. Mirrors at L 2 um with the pairs 1.5 times larger
+gave 0.91 mV, and mirrors of 800 um2 each gave 0.78 mV, but both put up to
+27 pF on DL and DR, and the follower's phase margin fell to 55.6 deg at
+ff_hot. The mirrors' gm over Id can't be lowered, since a larger VSG takes
+the NMOS pair's drain headroom with IN at VDD (40 mV at ss_cold). The row
+stays open with the first sizes, and the follower's THD under mismatch
+meets -60 dB in every sample at ss_cold.

@@ -55,7 +55,8 @@ if {$::env(CITOB_TASK) eq "timing"} {
 # PD high holds POR_N low and every flop in reset, and the kit clock gate
 # holds CLK low. The levels are set as activities, because this build's
 # power report ignores case analysis and crashes on a constant clock. The
-# virtual clock only gives the activities a period.
+# virtual clock only gives the activities a period. UNITY may rest at either
+# level, so the larger leakage of the two is reported.
 create_clock -name idle -period 100
 set_power_activity -input_ports [get_ports pd]          -activity 0 -duty 1
 set_power_activity -input_ports [get_ports {por_n clk}] -activity 0 -duty 0
@@ -69,18 +70,24 @@ foreach {tie duty} {HI 1 LO 0} {
     }
 }
 
-foreach pin [get_pins *] {
-    lassign [get_property $pin activity] activity duty
-    if {$activity != 0 || ($duty != 0 && $duty != 1)} {
-        error "[get_full_name $pin] has no fixed level in power-down"
-    }
-}
+set worst_leakage 0.0
+foreach unity {0 1} {
+    set_power_activity -input_ports [get_ports unity] -activity 0 -duty $unity
 
-set text [captured "report_power -digits 6"]
-set file [open $reports/${corner}_power.rpt w]
-puts $file $text
-close $file
-if {![regexp -line {^Total\s+\S+\s+\S+\s+([0-9.eE+-]+)\s} $text -> leakage]} {
-    error "no total leakage at $corner: $text"
+    foreach pin [get_pins *] {
+        lassign [get_property $pin activity] activity duty
+        if {$activity != 0 || ($duty != 0 && $duty != 1)} {
+            error "[get_full_name $pin] has no fixed level in power-down"
+        }
+    }
+
+    set text [captured "report_power -digits 6"]
+    set file [open $reports/${corner}_unity${unity}_power.rpt w]
+    puts $file $text
+    close $file
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+([0-9.eE+-]+)\s} $text -> leakage]} {
+        error "no total leakage at $corner with UNITY at $unity: $text"
+    }
+    set worst_leakage [expr {max($worst_leakage, $leakage)}]
 }
-result leakage_w $leakage
+result leakage_w $worst_leakage

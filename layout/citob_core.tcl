@@ -7,12 +7,14 @@ snap internal
 load citob_core
 box 0 0 1um 1um
 set unit [lindex [box values] 2]
+source [file join [file dirname [info script]] rows.tcl]
 
 # ---- Floorplan ----
 # Two device rows face a routing channel. The P row hangs from the VDD rail
 # and the N row stands on the VSS rail. Fingers are strapped on metal2, and
 # metal3 drops run straight from the straps to the net's metal2 track in the
-# channel or to the row's rail. The Miller capacitors close the right end.
+# channel or to the row's rail. The follower's input stage takes the left
+# end and the Miller capacitors close the right end.
 set grid        1.4     ;# metal3 drop pitch, N row offset by half
 set rail        3.0     ;# rail width
 set rail_gap    0.7     ;# rail edge to the row's ring line
@@ -27,52 +29,29 @@ set drop        0.30    ;# metal3 drop width
 
 # Channel lanes, top (P row) to bottom (N row). Nets share a lane left to
 # right, and each lane ends in at most one net of the output stage or the
-# stacks, so resizing those moves nothing into a neighbour.
+# stacks, so resizing those moves nothing into a neighbour. Follower nets
+# may lead a lane, since the follower's stage ends before the rest begins.
 set lanes {
     0.8  {VSS}
-    0.6  {PG}
-    0.4  {VAP}
-    0.4  {INP VCN SN0}
-    0.4  {INM PR L2F RZP}
-    0.8  {CS AMP_EN VBN FS}
-    0.4  {VCP NGF SPN SN2}
-    0.4  {AMP_ENB L1 SN1}
+    0.6  {WF MDR PG}
+    0.4  {MDL VAP CFP}
+    0.4  {IN INP VCN SN0}
+    0.4  {SENSE INM PR L2F RZP}
+    0.8  {CSF VBN FS}
+    0.4  {DR VCP NGF SPN SN2}
+    0.4  {DL SPEC_ENB L1 SN1}
     0.4  {FR SP0}
-    0.4  {OUT_ENB}
+    0.4  {MOL OUT_ENB CFN}
     1.2  {VBP OUT}
-    0.8  {SNP HS}
+    0.8  {NTD CS AMP_EN SNP HS}
     0.4  {FL L2 RZN}
-    0.4  {OUT_EN}
-    0.4  {VAN}
-    0.4  {TS PL NS SP1}
+    0.4  {MOR OUT_EN}
+    0.4  {VSW FOL_EN}
+    0.4  {FOL_ENB}
+    0.4  {VCF VAN}
+    0.4  {CSN TS PL NS SP1}
     0.8  {VDD}
-    0.6  {NG}
-}
-
-# ---- Geometry helpers ----
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc cut {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc bounds {name} {
-    global unit
-    select clear
-    select cell $name
-    set values {}
-    foreach value [select bbox] {lappend values [expr {double($value) / $unit}]}
-    select clear
-    return $values
+    0.6  {TF CBS NG}
 }
 
 # ---- Channel and rails ----
@@ -91,330 +70,90 @@ set p_ring      [expr {$channel_top + $p_depth}]
 set vdd_rail    [expr {$p_ring + $rail_gap + $rail / 2.0}]
 set vss_rail    [expr {$rail / 2.0}]
 
-# ---- Straps and drops ----
-# Each strap is {y net via1_x_list}. The drops of a device take the metal3
-# grid points inside its slot in turn, one net after another. The row's
-# rail net also drops on the rail side of any drop that ends far enough
-# from the rail, so it needs a point of its own only where one is spare.
-proc wire {row slot_left slot_right straps} {
-    global grid strap via1_size via2_size drop track taps vdd_rail vss_rail
-    set offset   [expr {$row eq "P" ? 0.0 : $grid / 2.0}]
-    set rail_net [expr {$row eq "P" ? "VDD" : "VSS"}]
-    set rail_y   [expr {$row eq "P" ? $vdd_rail : $vss_rail}]
-    set toward   [expr {$row eq "P" ? -1 : 1}]
-    set left     [expr {$slot_left + 0.15}]
-    set right    [expr {$slot_right - 0.15}]
+# ---- Follower stage, P row ----
+set cursor 4.0
 
-    set all {}
-    foreach item $straps {
-        lassign $item y net vias
-        rect metal2 $left [expr {$y - $strap / 2.0}] $right [expr {$y + $strap / 2.0}]
-        foreach x $vias {cut via1 $x $y $via1_size}
-        if {$net ni $all} {lappend all $net}
-        lappend levels($net) $y
-    }
-    set nets [lsearch -all -inline -exact -not $all $rail_net]
+# PMOS pair in common centroid, the current switch beside it in its well
+fet P XMSW   sky130_fd_pr__pfet_01v8_lvt  100  1    10   NTD VSW CSF WF abut
+matched P sky130_fd_pr__pfet_01v8_lvt 3 11 WF {- XMFP1 XMFP2 XMFP2 XMFP1 -} {
+    XMFP1 {300 FL SENSE CSF WF}
+    XMFP2 {300 FR IN    CSF WF}
+}
+set cursor [expr {$cursor + 1.4}]
 
-    set first [expr {int(ceil(($left + $via2_size / 2.0 - $offset) / $grid))}]
-    set points {}
-    for {set k $first} {$k * $grid + $offset <= $right - $via2_size / 2.0} {incr k} {
-        lappend points [expr {$k * $grid + $offset}]
-    }
-    if {[llength $points] < max([llength $nets], 1)} {
-        error "slot $slot_left..$slot_right holds [llength $points] drops for [llength $nets] nets"
-    }
+# Both mirrors side by side, each in common centroid
+matched P sky130_fd_pr__pfet_01v8_lvt 1 10.5 VDD {- XMDL XMOL XMOL XMDL XMDR XMOR XMOR XMDR -} {
+    XMDL {400 MDL DL VDD VDD}
+    XMOL {400 MOL DL VDD VDD}
+    XMDR {400 MDR DR VDD VDD}
+    XMOR {400 MOR DR VDD VDD}
+}
+set p_follower [expr {$cursor + 1.4}]
 
-    set cycle [expr {[llength $points] >= [llength $all] ? $all : $nets}]
-    set n 0
-    foreach x $points {
-        set foot($x) 1e9
-        set net [lindex $cycle [expr {$n % [llength $cycle]}]]
-        incr n
-        if {$net eq $rail_net} continue
-        set ends [concat $levels($net) $track($net)]
-        cut via2 $x $track($net) $via2_size
-        lappend taps($net) $x
-        rect metal3 [expr {$x - $drop / 2.0}] [expr {[tcl::mathfunc::min {*}$ends] - $via2_size / 2.0}] \
-                    [expr {$x + $drop / 2.0}] [expr {[tcl::mathfunc::max {*}$ends] + $via2_size / 2.0}]
-        foreach y $levels($net) {cut via2 $x $y $via2_size}
-        set foot($x) [tcl::mathfunc::min {*}[lmap y $levels($net) {expr {$toward * $y}}]]
-    }
+# ---- Follower stage, N row ----
+set cursor 4.0
 
-    if {![info exists levels($rail_net)]} return
-    set ends [concat $levels($rail_net) $rail_y]
-    set reach [tcl::mathfunc::max {*}[lmap y $levels($rail_net) {expr {$toward * $y}}]]
-    set count 0
-    foreach x $points {
-        if {$foot($x) - $reach < $via2_size + 0.3} continue
-        rect metal3 [expr {$x - $drop / 2.0}] [expr {[tcl::mathfunc::min {*}$ends] - $via2_size / 2.0}] \
-                    [expr {$x + $drop / 2.0}] [expr {[tcl::mathfunc::max {*}$ends] + $via2_size / 2.0}]
-        foreach y $levels($rail_net) {cut via2 $x $y $via2_size}
-        incr count
-    }
-    if {!$count} {error "slot $slot_left..$slot_right leaves no drop for $rail_net"}
+# Follower tail and its switch
+fet N XMFTSW sky130_fd_pr__pfet_01v8       40  0.15  4   TF  FOL_ENB VDD VDD
+set cursor [expr {$cursor + 0.7}]
+fet N XMFT   sky130_fd_pr__pfet_01v8      120  1    12   CSF VBP TF  VDD abut
+set cursor [expr {$cursor + 0.7}]
+
+# Pair well switches and the idle CSF pull-down
+fet N XWFS   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_ENB CSF WF
+fet N XWFU   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_EN VDD VDD
+fet N XCFDN  sky130_fd_pr__nfet_01v8        1  0.15  1   CSF FOL_ENB VSS VSS
+
+# NMOS tail mirror in common centroid, its pull-down and the CSN pull-up
+matched N sky130_fd_pr__nfet_01v8 2 10 VSS {- XMNTD XMNT XMNT XMNTD -} {
+    XMNTD {80 NTD NTD VSS VSS}
+    XMNT  {80 CSN NTD VSS VSS}
+}
+fet N XMNTOFF sky130_fd_pr__nfet_01v8       1  0.15  1   NTD FOL_ENB VSS VSS
+fet N XCNUP  sky130_fd_pr__pfet_01v8        1  0.15  1   CSN FOL_EN VDD VDD
+
+# NMOS pair in common centroid
+matched N sky130_fd_pr__nfet_01v8_lvt 8 10 VSS {- XMFN1 XMFN2 XMFN2 XMFN1 -} {
+    XMFN1 {90 DR SENSE CSN VSS}
+    XMFN2 {90 DL IN    CSN VSS}
 }
 
-# Points every step or so across a span, inset by margin
-proc spread {from to margin step} {
-    set from [expr {$from + $margin}]
-    set to   [expr {$to - $margin}]
-    if {$to <= $from} {return [list [expr {($from + $to) / 2.0}]]}
-    set count [expr {int(($to - $from) / $step) + 1}]
-    if {$count < 2} {return [list [expr {($from + $to) / 2.0}]]}
-    set points {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend points [expr {$from + $i * ($to - $from) / ($count - 1)}]
-    }
-    return $points
+# Mirror pull-ups
+fet N XDLUP  sky130_fd_pr__pfet_01v8        1  0.15  1   DL  FOL_EN VDD VDD
+fet N XDRUP  sky130_fd_pr__pfet_01v8        1  0.15  1   DR  FOL_EN VDD VDD
+set cursor [expr {$cursor + 0.7}]
+
+# Mirror cascodes below the mirrors, in the same order
+# The fingers are 5 um, because every segment in this row also drops to
+# VDD and needs four fingers to hold its four drops.
+matched N sky130_fd_pr__pfet_01v8_lvt 1 5 VDD {- XMCDL XMCOL XMCOL XMCDL XMCDR XMCOR XMCOR XMCDR -} {
+    XMCDL {40 DL VCF MDL VDD}
+    XMCOL {40 FL VCF MOL VDD}
+    XMCDR {40 DR VCF MDR VDD}
+    XMCOR {40 FR VCF MOR VDD}
 }
+set cursor [expr {$cursor + 0.7}]
 
-# ---- Ringed device ----
-# Places a generated device with its guard ring centred on cx in its row,
-# and returns the side that faces the channel and the device's centre line.
-proc place {row name model cx half_span ring width parameters} {
-    global p_ring n_ring
-    if {$row eq "P"} {
-        set side -1
-        set cy [expr {$p_ring - $ring}]
-        set ring_vias {viagt 100}
-    } else {
-        set side 1
-        set cy [expr {$n_ring + $ring}]
-        set ring_vias {viagb 100}
-    }
-
-    box [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]] [um [expr {$cx - $half_span}]] [um [expr {$cy - $ring}]]
-    magic::gencell sky130::$model $name {*}$parameters guard 1 {*}$ring_vias
-    lassign [bounds $name] x0 y0 x1 y1
-    if {abs(($x0 + $x1) / 2.0 - $cx) > 0.01 || abs(($y0 + $y1) / 2.0 - $cy) > 0.01 ||
-        abs($x1 - $x0 - $width) > 0.01 || abs($y1 - $y0 - 2.0 * ($ring + 0.265)) > 0.01} {
-        error "$name drawn at $x0 $y0 $x1 $y1, not centred on $cx $cy"
-    }
-    return [list $side $cy]
-}
-
-# ---- Transistor ----
-# Sizes as in the schematic: total width, length and fingers. The gate is
-# strapped on the channel side and the ring on the rail side. In abutted
-# groups the wells touch, so one well and one ring line serve them all. A
-# PMOS group is set 0.7 um further from its neighbours, which keeps its
-# well 1.4 um from theirs.
-proc fet {row name model w l nf drain gate source body {mode slot}} {
-    global cursor p_depth n_depth grid via1_size
-    set pmos        [string match *pfet* $model]
-    set finger      [expr {double($w) / $nf}]
-    set half_finger [expr {$finger / 2.0}]
-    set ring        [expr {$half_finger + ($pmos ? 0.83 : 0.785)}]
-    set pitch       [expr {$l > 0.2 ? $l + 0.29 : ($nf > 1 ? 0.48 : 0.44)}]
-    set half_span   [expr {$nf * $pitch / 2.0 + 0.57}]
-    set width       [expr {2.0 * ($half_span + 0.265)}]
-    if {2.0 * $ring + 0.35 > ($row eq "P" ? $p_depth : $n_depth)} {
-        error "$name: $finger um fingers reach into the channel, draw more of them"
-    }
-
-    set rail_net [expr {$row eq "P" ? "VDD" : "VSS"}]
-    set nets {}
-    foreach net [list $gate $source $drain $body] {
-        if {$net ni $nets && $net ne $rail_net} {lappend nets $net}
-    }
-    if {$mode eq "abut"} {
-        set slot $width
-    } else {
-        set slot [expr {max($width + 1.4, [llength $nets] * $grid + 0.7)}]
-    }
-    set cx [expr {$cursor + $slot / 2.0}]
-    lassign [place $row $name $model $cx $half_span $ring $width [list w $finger l $l nf $nf m 1]] side cy
-
-    # Gate bar over the channel-side pads, with a poly comb where the
-    # minimum-length fingers have their contacts on alternate sides
-    set stripe0 [expr {$cx - $nf * $pitch / 2.0}]
-    set stripeN [expr {$cx + $nf * $pitch / 2.0}]
-    rect metal1 $stripe0 [expr {$cy + $side * ($half_finger + 0.21)}] $stripeN [expr {$cy + $side * ($ring + 0.35)}]
-    if {$l < 0.2 && $nf > 1} {
-        rect poly [expr {$stripe0 + ($pitch - $l) / 2.0}] [expr {$cy + $side * ($half_finger + 0.13)}] \
-                  [expr {$stripeN - ($pitch - $l) / 2.0}] [expr {$cy + $side * ($half_finger + 0.30)}]
-    }
-    set gate_y [expr {$cy + $side * ($half_finger + 0.21 + $ring + 0.35) / 2.0}]
-
-    # The rail-side pads of short fingers are under the metal1 area rule
-    rect metal1 [expr {$stripe0 - 0.1}] [expr {$cy - $side * ($half_finger + 0.21)}] \
-                [expr {$stripeN + 0.1}] [expr {$cy - $side * ($half_finger + 0.39)}]
-
-    # Ring metal widened for its vias
-    rect metal1 [expr {$cx - $half_span + 0.1}] [expr {$cy - $side * ($ring - 0.115)}] \
-                [expr {$cx + $half_span - 0.1}] [expr {$cy - $side * ($ring + 0.35)}]
-    set body_y [expr {$cy - $side * ($ring + 0.12)}]
-
-    # Source on the even stripes, drain on the odd ones
-    set lift [expr {max($half_finger / 2.0, 0.27)}]
-    set source_y [expr {$cy + $side * $lift}]
-    set drain_y  [expr {$cy - $side * $lift}]
-    set source_x {}
-    set drain_x  {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2} {
-            lappend drain_x [expr {$stripe0 + $i * $pitch}]
-        } else {
-            lappend source_x [expr {$stripe0 + $i * $pitch}]
-        }
-    }
-
-    if {$mode eq "abut"} {
-        set left  [expr {$cx - $half_span + 0.05}]
-        set right [expr {$cx + $half_span - 0.05}]
-    } else {
-        set left  $cursor
-        set right [expr {$cursor + $slot}]
-    }
-    wire $row $left $right [list \
-        [list $gate_y   $gate   [spread $stripe0 $stripeN [expr {$via1_size / 2.0}] 1.0]] \
-        [list $source_y $source $source_x] \
-        [list $drain_y  $drain  $drain_x] \
-        [list $body_y   $body   [spread [expr {$cx - $half_span}] [expr {$cx + $half_span}] 0.35 1.2]]]
-    set cursor [expr {$cursor + $slot}]
-}
-
-# ---- Common-centroid group ----
-# Units of one width and length, each on its own diffusion, in one guard
-# ring. The pattern names a device per unit, and "-" a dummy on the body.
-# Every device is listed with its drain and source, and the units of the
-# right half are mirrored so that each device carries current both ways.
-proc centroid {row name model w l gate body pattern devices} {
-    global cursor p_depth n_depth grid via1_size
-    set pmos        [string match *pfet* $model]
-    set count       [llength $pattern]
-    set half_finger [expr {$w / 2.0}]
-    set ring        [expr {$half_finger + ($pmos ? 0.83 : 0.785)}]
-    set pitch       [expr {$l + 0.29}]
-    set unit_pitch  [expr {$pitch + 0.57}]
-    set half_span   [expr {(($count - 1) * $unit_pitch + $pitch) / 2.0 + 0.57}]
-    set width       [expr {2.0 * ($half_span + 0.265)}]
-    if {2.0 * $ring + 0.35 > ($row eq "P" ? $p_depth : $n_depth)} {
-        error "$name: $w um units reach into the channel"
-    }
-
-    set levels {}
-    foreach {device terminals} $devices {lappend levels {*}$terminals}
-    set nets [lsearch -all -inline -exact -not [lsort -unique [concat $gate $body $levels]] \
-                  [expr {$row eq "P" ? "VDD" : "VSS"}]]
-    set step [expr {($w - 1.0) / max([llength $levels] - 1, 1)}]
-    if {$step < 0.5} {error "$name: $w um units hold no [llength $levels] straps"}
-
-    set slot [expr {max($width + 1.4, [llength $nets] * $grid + 0.7)}]
-    set cx [expr {$cursor + $slot / 2.0}]
-    lassign [place $row $name $model $cx $half_span $ring $width [list w $w l $l nf $count m 1 doverlap 0]] side cy
-
-    # Strap heights, drain and source of each device in turn
-    set y [expr {$cy + $side * ($half_finger - 0.5)}]
-    foreach net $levels {
-        set level($net) $y
-        set vias($net) {}
-        set y [expr {$y - $side * $step}]
-    }
-
-    # Units
-    set first {}
-    for {set i 0} {$i < $count} {incr i} {
-        set device [lindex $pattern $i]
-        set x [expr {$cx + ($i - ($count - 1) / 2.0) * $unit_pitch}]
-        set left  [expr {$x - $pitch / 2.0}]
-        set right [expr {$x + $pitch / 2.0}]
-        if {$device eq "-"} {
-            # Gate pads, stripes and ring joined on metal1
-            rect metal1 [expr {$left - 0.115}] [expr {$cy + $side * ($half_finger + 0.39)}] \
-                        [expr {$right + 0.115}] [expr {$cy - $side * $ring}]
-            continue
-        }
-        if {$first eq ""} {set first $x}
-        set last $x
-        lassign [dict get $devices $device] drain source
-        if {2 * $i < $count - 1} {
-            lappend vias($drain) $left
-            lappend vias($source) $right
-        } else {
-            lappend vias($source) $left
-            lappend vias($drain) $right
-        }
-    }
-
-    # Gate bars over the active units only, clear of the dummies
-    set bar0 [expr {$first - 0.23}]
-    set barN [expr {$last + 0.23}]
-    rect metal1 $bar0 [expr {$cy + $side * ($half_finger + 0.21)}] $barN [expr {$cy + $side * ($ring + 0.35)}]
-    rect metal1 $bar0 [expr {$cy - $side * ($half_finger + 0.21)}] $barN [expr {$cy - $side * ($half_finger + 0.39)}]
-    set gate_y [expr {$cy + $side * ($half_finger + 0.21 + $ring + 0.35) / 2.0}]
-
-    rect metal1 [expr {$cx - $half_span + 0.1}] [expr {$cy - $side * ($ring - 0.115)}] \
-                [expr {$cx + $half_span - 0.1}] [expr {$cy - $side * ($ring + 0.35)}]
-    set body_y [expr {$cy - $side * ($ring + 0.12)}]
-
-    set straps [list [list $gate_y $gate [spread $bar0 $barN [expr {$via1_size / 2.0}] 1.0]]]
-    foreach net $levels {lappend straps [list $level($net) $net $vias($net)]}
-    lappend straps [list $body_y $body [spread [expr {$cx - $half_span}] [expr {$cx + $half_span}] 0.35 1.2]]
-    wire $row $cursor [expr {$cursor + $slot}] $straps
-    set cursor [expr {$cursor + $slot}]
-}
-
-# ---- Poly resistor ----
-proc resistor {row name model l top bottom body} {
-    global cursor grid via1_size
-    set half_span 1.27
-    set ring      [expr {$l / 2.0 + 2.645}]
-    set pad       [expr {$l / 2.0 + 1.0}]
-    set width     [expr {2.0 * ($half_span + 0.265)}]
-    set slot      [expr {max($width + 1.4, ($body eq "VSS" ? 2 : 3) * $grid + 0.7)}]
-    set cx        [expr {$cursor + $slot / 2.0}]
-    lassign [place $row $name $model $cx $half_span $ring $width [list l $l m 1]] side cy
-
-    rect metal1 [expr {$cx - $half_span + 0.1}] [expr {$cy - $ring + 0.115}] \
-                [expr {$cx + $half_span - 0.1}] [expr {$cy - $ring - 0.35}]
-    wire $row $cursor [expr {$cursor + $slot}] [list \
-        [list [expr {$cy + $pad}]          $top    [list $cx]] \
-        [list [expr {$cy - $pad}]          $bottom [list $cx]] \
-        [list [expr {$cy - $ring - 0.12}]  $body   [spread [expr {$cx - $half_span}] [expr {$cx + $half_span}] 0.35 1.2]]]
-    set cursor [expr {$cursor + $slot}]
-}
-
-# ---- MIM capacitor ----
-# The top plate is reached on metal4 from the left, the metal3 bottom plate
-# by a metal3 stub. Both leave from the channel tracks just left of the plate.
-proc capacitor {name model w l top bottom} {
-    global cursor channel channel_top track taps via2_size via3_size
-    set left   [expr {$cursor + 3.0}]
-    set middle [expr {($channel_top + $channel) / 2.0}]
-    box [um $left] [um [expr {$middle - $l / 2.0}]] [um $left] [um [expr {$middle - $l / 2.0}]]
-
-    # The generator stops at 30 um a side. One 45 um plate passes both
-    # decks, so its limits are raised to the size drawn.
-    magic::gencell sky130::$model $name w $w l $l wmax $w lmax $l
-    lassign [bounds $name] x0 y0 x1 y1
-
-    set stack [expr {$x0 - 2.2}]
-    cut metal3 $stack $track($top) 0.6
-    cut via2 $stack $track($top) $via2_size
-    cut via3 $stack $track($top) $via3_size
-    rect metal4 [expr {$stack - 0.2}] [expr {$track($top) - 0.3}] [expr {$x0 + 2.0}] [expr {$track($top) + 0.3}]
-    lappend taps($top) $stack
-
-    set stub [expr {$x0 - 1.0}]
-    cut via2 $stub $track($bottom) $via2_size
-    rect metal3 [expr {$stub - 0.2}] [expr {$track($bottom) - 0.2}] [expr {$x0 + 0.5}] [expr {$track($bottom) + 0.2}]
-    lappend taps($bottom) $stub
-    set cursor $x1
-}
+# Cascode bias
+fet N XMCB   sky130_fd_pr__pfet_01v8_lvt    1  1.5   1   VCF VCF VDD VDD
+fet N XMCBU  sky130_fd_pr__pfet_01v8        1  0.15  1   VCF FOL_EN VDD VDD
+fet N XMCBN  sky130_fd_pr__nfet_01v8        4  2     1   VCF VBN CBS VSS
+fet N XMCBE  sky130_fd_pr__nfet_01v8        1  0.15  1   CBS FOL_EN VSS VSS
+set n_follower [expr {$cursor + 0.7}]
 
 # ---- P row ----
-set cursor 4.0
+# The inverting stage starts at one place in both rows, so its lanes hold
+# whatever the follower's sizes.
+set start  [expr {max($p_follower, $n_follower)}]
+set cursor $start
 
 # Input pair, common centroid with dummies, in one well on CS
 # The dummies sit wholly on CS, because a VDD terminal inside the CS well
 # would forward-bias its junction.
-fet P XDUML  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   CS  CS  CS  CS  abut
-fet P XM1A   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FL  INM CS  CS  abut
-fet P XM2A   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FR  INP CS  CS  abut
-fet P XM2B   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FR  INP CS  CS  abut
-fet P XM1B   sky130_fd_pr__pfet_01v8_lvt  100  0.5  10   FL  INM CS  CS  abut
-fet P XDUMR  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   CS  CS  CS  CS  abut
+matched P sky130_fd_pr__pfet_01v8_lvt 0.5 10 CS {- XM1 XM2 XM2 XM1 -} {
+    XM1  {200 FL INM CS CS}
+    XM2  {200 FR INP CS CS}
+}
 set cursor [expr {$cursor + 0.7}]
 
 # Load cascodes
@@ -425,7 +164,7 @@ set cursor [expr {$cursor + 0.7}]
 
 # Floating sources, P halves
 # Each body is its own source, so the two need separate wells.
-fet P XMFPL  sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   L2F VAP L1  L1
+fet P XMFPL  sky130_fd_pr__pfet_01v8_lvt    8  0.5   2   L2F VAP L1  L1
 fet P XMFP   sky130_fd_pr__pfet_01v8_lvt   20  0.5   2   NGF VAP PG  PG
 
 # Gate pulls and the N stack's source
@@ -444,13 +183,19 @@ fet P XSP1   sky130_fd_pr__pfet_01v8_lvt   44  1     4   SP1 SP1 SP0 VDD abut
 # Output PMOS and header
 fet P XHDR   sky130_fd_pr__pfet_01v8      120  0.15 12   HS  OUT_ENB VDD VDD abut
 fet P XMOP   sky130_fd_pr__pfet_01v8_lvt  400  1    40   OUT PG  HS  VDD abut
+set cursor [expr {$cursor + 0.7}]
+
+# Follower Miller capacitor switches, P halves, and the idle short of XCFP
+fet P XSFPP  sky130_fd_pr__pfet_01v8      160  0.15 16   CFP FOL_ENB RZP VDD
+fet P XSFNP  sky130_fd_pr__pfet_01v8      160  0.15 16   CFN FOL_ENB RZN VDD
+fet P XCFPS  sky130_fd_pr__pfet_01v8        1  0.15  1   CFP FOL_EN PG VDD
 set p_end $cursor
 
 # ---- N row ----
-set cursor 4.0
+set cursor $start
 
 # Tail, its switch and the load mirror
-fet N XMTSW  sky130_fd_pr__pfet_01v8       40  0.15  4   TS  AMP_ENB VDD VDD
+fet N XMTSW  sky130_fd_pr__pfet_01v8       40  0.15  4   TS  SPEC_ENB VDD VDD
 set cursor [expr {$cursor + 0.7}]
 fet N XMT    sky130_fd_pr__pfet_01v8      120  1    12   CS  VBP TS  VDD abut
 fet N XML1   sky130_fd_pr__pfet_01v8_lvt  100  1    10   PL  L1  VDD VDD abut
@@ -490,14 +235,21 @@ fet N XFTR   sky130_fd_pr__nfet_01v8       20  0.15  2   FS  OUT_EN VSS VSS
 fet N XMON   sky130_fd_pr__nfet_01v8_lvt   40  0.5   4   OUT NG  FS  VSS
 
 # Nulling resistors
-resistor N XRZP sky130_fd_pr__res_high_po_1p41 3   RZP OUT VSS
-resistor N XRZN sky130_fd_pr__res_high_po_1p41 3   RZN OUT VSS
+resistor N XRZP sky130_fd_pr__res_high_po_1p41 6   RZP OUT VSS
+resistor N XRZN sky130_fd_pr__res_high_po_1p41 6   RZN OUT VSS
+
+# Follower Miller capacitor switches, N halves, and the idle short of XCFN
+fet N XSFPN  sky130_fd_pr__nfet_01v8       80  0.15  8   CFP FOL_EN  RZP VSS
+fet N XSFNN  sky130_fd_pr__nfet_01v8       80  0.15  8   CFN FOL_EN  RZN VSS
+fet N XCFNS  sky130_fd_pr__nfet_01v8        1  0.15  1   CFN FOL_ENB NG  VSS
 set n_end $cursor
 
 # ---- Miller capacitors ----
 set cursor [expr {max($p_end, $n_end)}]
 capacitor XCCP sky130_fd_pr__cap_mim_m3_1 45 45 PG RZP
 capacitor XCCN sky130_fd_pr__cap_mim_m3_1 45 45 NG RZN
+capacitor XCFP sky130_fd_pr__cap_mim_m3_1 45 45 PG CFP
+capacitor XCFN sky130_fd_pr__cap_mim_m3_1 45 45 NG CFN
 
 # ---- Rail ties ----
 # The channel's VDD and VSS tracks join their rails at the left end.
@@ -513,7 +265,7 @@ rect metal3 0 [expr {$vdd_rail - $rail / 2.0}] $p_end [expr {$vdd_rail + $rail /
 rect metal3 0 [expr {$vss_rail - $rail / 2.0}] [expr {max($n_end, $p_end)}] [expr {$vss_rail + $rail / 2.0}]
 
 # ---- Tracks ----
-set signals {INP INM OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB}
+set signals {INP INM OUT VBP VCP VCN VBN AMP_EN SPEC_ENB OUT_EN OUT_ENB IN SENSE VSW FOL_EN FOL_ENB}
 set ports   [concat VDD VSS $signals]
 foreach {width nets} $lanes {
     set last -1e9

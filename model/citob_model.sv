@@ -101,14 +101,17 @@ module citob_model (
     end
 
     // ---- Sequencer ----
+    // The model covers the inverting mode, so UNITY is held low.
     citob_seq sequencer (
-        .clk     (clk),
-        .pd      (pd),
-        .por_n   (por_n),
-        .bias_en (bias_en),
-        .amp_en  (amp_en),
-        .out_en  (out_en),
-        .ready   (ready)
+        .clk        (clk),
+        .pd         (pd),
+        .por_n      (por_n),
+        .unity      (1'b0),
+        .bias_en    (bias_en),
+        .amp_en     (amp_en),
+        .out_en     (out_en),
+        .ready      (ready),
+        .unity_sync ()
     );
 
     // ---- Bias start-up ----

@@ -7,10 +7,12 @@ module citob_seq (
     input  logic clk,
     input  logic pd,
     input  logic por_n,
+    input  logic unity,
     output logic bias_en,
     output logic amp_en,
     output logic out_en,
-    output logic ready
+    output logic ready,
+    output logic unity_sync
 );
 
     // ---- Enable counts after BIAS_EN ----
@@ -18,8 +20,18 @@ module citob_seq (
     localparam logic [6:0] OUT_COUNT   = 7'd40;
     localparam logic [6:0] READY_COUNT = 7'd70;
 
+    // ---- Mode change ----
+    // READY rises MODE_COUNT edges after unity_sync changes. OUT then takes
+    // up to 2.25 us (ss_hot) to come within 1 mV of its new level, so 30
+    // edges leave 0.75 us. MODE_RESTART must stay at or above OUT_COUNT, so
+    // that the enables stay up through the change.
+    localparam logic [6:0] MODE_COUNT   = 7'd30;
+    localparam logic [6:0] MODE_RESTART = READY_COUNT - MODE_COUNT;
+
     logic       reset;
     logic       sync;
+    logic       unity_meta;
+    logic       mode_change;
     logic [6:0] count;
     logic [6:0] next_count;
 
@@ -37,8 +49,36 @@ module citob_seq (
         end
     end
 
+    // ---- Mode synchroniser ----
+    // The count reads the first stage as well as the second, so READY falls
+    // on the edge that changes unity_sync, two edges after UNITY. The first
+    // stage still has nearly a whole 100 ns period to resolve before either
+    // takes it.
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            unity_meta <= 1'b0;
+            unity_sync <= 1'b0;
+        end else begin
+            unity_meta <= unity;
+            unity_sync <= unity_meta;
+        end
+    end
+
+    assign mode_change = unity_meta ^ unity_sync;
+
     // ---- Saturating counter ----
-    assign next_count = (count == READY_COUNT) ? count : count + 7'd1;
+    // A mode change restarts the count from MODE_RESTART. Below it the count
+    // runs on, since READY_COUNT is then at least MODE_COUNT edges away. The
+    // mode taken from reset at wake is such a change, and leaves the wake as
+    // it was.
+    always_comb begin
+        if (mode_change && count >= MODE_RESTART)
+            next_count = MODE_RESTART;
+        else if (count == READY_COUNT)
+            next_count = count;
+        else
+            next_count = count + 7'd1;
+    end
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset)

@@ -6,13 +6,14 @@
 // d_cosim joins the listed nodes into one vector per direction, with the
 // first node in the most significant bit.
 module citob_seq_cosim (
-    input  logic [2:0] in,
-    output logic [3:0] out
+    input  logic [3:0] in,
+    output logic [4:0] out
 );
 
     logic clk     = 1'b0;
     logic pd      = 1'b0;
     logic por_n   = 1'b1;
+    logic unity   = 1'b0;
     logic started = 1'b0;
 
     // ---- First sample ----
@@ -25,20 +26,23 @@ module citob_seq_cosim (
     // last known level there, because a 0-x-1 edge would clock the flops twice.
     always @(in or posedge started) begin
         if (started) begin
-            if (!$isunknown(in[2])) clk   = in[2];
-            if (!$isunknown(in[1])) pd    = in[1];
-            if (!$isunknown(in[0])) por_n = in[0];
+            if (!$isunknown(in[3])) clk   = in[3];
+            if (!$isunknown(in[2])) pd    = in[2];
+            if (!$isunknown(in[1])) por_n = in[1];
+            if (!$isunknown(in[0])) unity = in[0];
         end
     end
 
     citob_seq sequencer (
-        .clk     (clk),
-        .pd      (pd),
-        .por_n   (por_n),
-        .bias_en (out[3]),
-        .amp_en  (out[2]),
-        .out_en  (out[1]),
-        .ready   (out[0])
+        .clk        (clk),
+        .pd         (pd),
+        .por_n      (por_n),
+        .unity      (unity),
+        .bias_en    (out[4]),
+        .amp_en     (out[3]),
+        .out_en     (out[2]),
+        .ready      (out[1]),
+        .unity_sync (out[0])
     );
 
 endmodule

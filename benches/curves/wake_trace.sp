@@ -9,6 +9,7 @@ CITOB wake-up from power-down, curve data
 .include "../../circuits/citob_analog.spice"
 
 .param release = 1u
+.param unity   = 0
 
 * ---- Supplies and references ----
 vdd        VDD      0        {vdd}
@@ -17,13 +18,15 @@ rvcm       MID      VCM      10k
 vref_sup   REF_SUP  0        {vdd}
 iref       REF_SUP  IREF     10u
 
-* ---- Clock, power-down and input ----
+* ---- Clock, power-down, input and mode ----
 vclk       CLK_SRC  0        pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk       CLK_SRC  CLK      50
 vpd        PD_SRC   0        pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 rpd        PD_SRC   PD       50
 vin        IN_SRC   0        {vdd/2+0.6}
 rin        IN_SRC   IN       50
+vunity     UNITY_SRC 0       {unity*vdd}
+runity     UNITY_SRC UNITY   50
 
 * ---- Load ----
 vload      LOAD_MID 0        {vdd/2}
@@ -31,7 +34,7 @@ rl         OUT      LOAD_MID 10k
 cl         OUT      0        20p
 cready     READY    0        5f
 
-xdut VDD 0 IN OUT VCM IREF CLK PD READY citob
+xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam release   = {release}
 .csparam vdd_level = {vdd}

@@ -14,13 +14,16 @@ module citob_seq_reset_tb;
     // 1  PD high, no clock
     // 2  POR_N low, clock running
     // 3  POR_N low, no clock
+    // UNITY is high in every case, so a mode flop that escapes reset shows.
     logic             clk;
+    logic             unity;
     logic [CASES-1:0] pd;
     logic [CASES-1:0] por_n;
     logic [CASES-1:0] bias_en;
     logic [CASES-1:0] amp_en;
     logic [CASES-1:0] out_en;
     logic [CASES-1:0] ready;
+    logic [CASES-1:0] unity_sync;
 
     int unknown_outputs = 0;
     int high_outputs    = 0;
@@ -31,6 +34,7 @@ module citob_seq_reset_tb;
     // reset edge, so the flops would miss it and keep X without a clock.
     initial begin
         clk   = 1'b0;
+        unity = 1'b1;
         pd    = 4'b0011;
         por_n = 4'b0011;
     end
@@ -44,13 +48,15 @@ module citob_seq_reset_tb;
         assign case_clk = (index % 2 == 0) ? clk : 1'b0;
 
         citob_seq sequencer (
-            .clk     (case_clk),
-            .pd      (pd[index]),
-            .por_n   (por_n[index]),
-            .bias_en (bias_en[index]),
-            .amp_en  (amp_en[index]),
-            .out_en  (out_en[index]),
-            .ready   (ready[index])
+            .clk        (case_clk),
+            .pd         (pd[index]),
+            .por_n      (por_n[index]),
+            .unity      (unity),
+            .bias_en    (bias_en[index]),
+            .amp_en     (amp_en[index]),
+            .out_en     (out_en[index]),
+            .ready      (ready[index]),
+            .unity_sync (unity_sync[index])
         );
     end
 
@@ -74,6 +80,7 @@ module citob_seq_reset_tb;
                 sample(index, "amp_en",  amp_en[index]);
                 sample(index, "out_en",  out_en[index]);
                 sample(index, "ready",   ready[index]);
+                sample(index, "unity_sync", unity_sync[index]);
             end
             #(SAMPLE_NS);
         end

@@ -13,10 +13,11 @@ VBEN    BIAS_EN 0       pulse(0 {vdd} 1u 1n 1n 20u 40u)
 VAEN    AMP_EN  0       0
 VOEN    OUT_EN  0       0
 VPD     PD      0       0
+VUNITY  UNITY   0       0
 VIN     IN      0       {vdd/2}
 RL      OUT     0       10k
 
-XDUT    VDD 0 IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N citob_analog
+XDUT    VDD 0 IN OUT OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N UNITY citob_analog
 
 .control
 set num_threads=1

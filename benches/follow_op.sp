@@ -1,0 +1,52 @@
+CITOB follower input stage and output pair over the input range
+* ----------------------------------------------------------------------------
+* follow_op.sp  Input-stage gm and output Iq over the input range
+* ----------------------------------------------------------------------------
+* The pad node is driven by ESENSE at CORE_OUT - VDD/2 + IN, so the loop
+* holds the core's output at VDD/2 while the pairs see IN as their common
+* level from 0 to VDD. The core's output carries no load, so the output
+* pair's drain current is its quiescent current.
+.include analog_supplies.inc
+.param vdd=1.8
+.param unity=1
+
+* ---- Signal and sense ----
+VIN     IN      0       {vdd/2}
+ESENSE  SENSE   0       vol = 'v(CORE_OUT) - v(MID) + v(IN)'
+
+XDUT    VDD 0 IN SENSE CORE_OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N UNITY citob_analog
+
+* ---- Saved device quantities ----
+.save @m.xdut.xcore.xmfp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xcore.xmfp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+.save @m.xdut.xcore.xmfn1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xmfn2.msky130_fd_pr__nfet_01v8_lvt[gm]
+.save @m.xdut.xcore.xmfp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmfn1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[id] v(core_out) v(in)
+
+.csparam vdd_level = {vdd}
+
+.control
+set noaskquit
+dc vin 0 $&vdd_level 0.01
+
+* ---- Input stage transconductance ----
+* Each pair's differential gm is that of one side, and the mirrors add
+* the NMOS pair's to the PMOS pair's at the folding nodes.
+let gm_p  = (@m.xdut.xcore.xmfp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xmfp2.msky130_fd_pr__pfet_01v8_lvt[gm])/2
+let gm_n  = (@m.xdut.xcore.xmfn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xmfn2.msky130_fd_pr__nfet_01v8_lvt[gm])/2
+let gm_in = gm_p + gm_n
+let gm_mean = mean(gm_in)
+
+* ---- Output pair quiescent current ----
+let iq     = @m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
+let middle = length(iq)/2
+let iq_mid = iq[middle]
+
+let follow_gm_us     = 1e6*gm_mean
+let follow_gm_spread = vecmax(abs(gm_in/gm_mean - 1))
+let follow_iq_ua     = 1e6*iq_mid
+let follow_iq_spread = vecmax(abs(iq/iq_mid - 1))
+let core_out_shift_mv = 1000*(vecmax(v(core_out)) - vecmin(v(core_out)))
+print follow_gm_us follow_gm_spread follow_iq_ua follow_iq_spread core_out_shift_mv
+print gm_p[0] gm_n[0] gm_p[middle] gm_n[middle] gm_p[length(iq)-1] gm_n[length(iq)-1]
+.endc
+.end
