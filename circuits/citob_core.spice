@@ -26,9 +26,11 @@ XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=300 l=3    nf=15 a
 * Both gates swing in the inverting mode while FL and FR sit near VSS. The
 * idle pair's common source goes to VSS and its well to VDD, where the
 * body effect keeps it off at the troughs. A floating common source
-* follows the gates and pumps charge into FL and FR instead.
+* follows the gates and pumps charge into FL and FR instead, and in
+* power-down its channels couple IN to OUT. The well switch is long, since
+* its leakage flows through the clamp.
 XCFDN   CSF   FOL_ENB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWFS    WF    FOL_ENB CSF  WF   sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWFS    WF    FOL_ENB CSF  WF   sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWFU    WF    FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Current switch and NMOS tail ----
@@ -155,11 +157,13 @@ XSFNN   CFN   FOL_EN RZN  VSS   sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=8  a
 XSFNP   CFN   FOL_ENB RZN VDD   sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93
 
 * ---- Idle follower capacitors ----
-* In the inverting mode each idle capacitor is shorted across itself.
-* Left floating, its lower plate rode on PG or NG into a junction at the
-* crest and distorted at ff_hot.
-XCFPS   CFP   FOL_EN  PG  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFNS   CFN   FOL_ENB NG  VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While the inverting amplifier drives OUT each idle capacitor is shorted
+* across itself. Left floating, its lower plate rode on PG or NG into a
+* junction at the crest and distorted at ff_hot. In power-down the short
+* is open, since the off T-gate would leak from PG at VDD into OUT.
+XCFPS   CFP   SPEC_ENB PG VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFNS   CFN   FOL_ENB CFNS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFNE   CFNS  OUT_EN  NG  VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Output-gate pulls ----
 XPGUP   PG    OUT_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58

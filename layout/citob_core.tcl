@@ -39,7 +39,8 @@ set lanes {
     0.4  {SENSE INM PR L2F RZP}
     0.8  {CSF VBN FS}
     0.4  {DR VCP NGF SPN SN2}
-    0.4  {DL SPEC_ENB L1 SN1}
+    0.4  {DL L1 SN1}
+    0.4  {SPEC_ENB}
     0.4  {FR SP0}
     0.4  {MOL OUT_ENB CFN}
     1.2  {VBP OUT}
@@ -48,7 +49,7 @@ set lanes {
     0.4  {MOR OUT_EN}
     0.4  {VSW FOL_EN}
     0.4  {FOL_ENB}
-    0.4  {VCF VAN}
+    0.4  {VCF VAN CFNS}
     0.4  {CSN TS PL NS SP1}
     0.8  {VDD}
     0.6  {TF CBS NG}
@@ -100,7 +101,7 @@ fet N XMFT   sky130_fd_pr__pfet_01v8      120  1    12   CSF VBP TF  VDD abut
 set cursor [expr {$cursor + 0.7}]
 
 # Pair well switches and the idle CSF pull-down
-fet N XWFS   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_ENB CSF WF
+fet N XWFS   sky130_fd_pr__pfet_01v8        1  0.5   1   WF  FOL_ENB CSF WF
 fet N XWFU   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_EN VDD VDD
 fet N XCFDN  sky130_fd_pr__nfet_01v8        1  0.15  1   CSF FOL_ENB VSS VSS
 
@@ -188,7 +189,7 @@ set cursor [expr {$cursor + 0.7}]
 # Follower Miller capacitor switches, P halves, and the idle short of XCFP
 fet P XSFPP  sky130_fd_pr__pfet_01v8      160  0.15 16   CFP FOL_ENB RZP VDD
 fet P XSFNP  sky130_fd_pr__pfet_01v8      160  0.15 16   CFN FOL_ENB RZN VDD
-fet P XCFPS  sky130_fd_pr__pfet_01v8        1  0.15  1   CFP FOL_EN PG VDD
+fet P XCFPS  sky130_fd_pr__pfet_01v8        1  0.15  1   CFP SPEC_ENB PG VDD
 set p_end $cursor
 
 # ---- N row ----
@@ -241,7 +242,8 @@ resistor N XRZN sky130_fd_pr__res_high_po_1p41 6   RZN OUT VSS
 # Follower Miller capacitor switches, N halves, and the idle short of XCFN
 fet N XSFPN  sky130_fd_pr__nfet_01v8       80  0.15  8   CFP FOL_EN  RZP VSS
 fet N XSFNN  sky130_fd_pr__nfet_01v8       80  0.15  8   CFN FOL_EN  RZN VSS
-fet N XCFNS  sky130_fd_pr__nfet_01v8        1  0.15  1   CFN FOL_ENB NG  VSS
+fet N XCFNS  sky130_fd_pr__nfet_01v8        1  0.15  1   CFN FOL_ENB CFNS VSS
+fet N XCFNE  sky130_fd_pr__nfet_01v8        1  0.15  1   CFNS OUT_EN NG  VSS
 set n_end $cursor
 
 # ---- Miller capacitors ----
