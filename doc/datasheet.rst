@@ -73,9 +73,13 @@ The top cell citob has the pins below. Logic levels are in the VDD domain.
    * - PD
      - input
      - power-down, active high, asynchronous
+   * - UNITY
+     - input
+     - low for the inverting amplifier, high for the unity-gain follower of
+       IN, synchronised to CLK
    * - READY
      - output
-     - high once OUT is valid after a wake-up
+     - high once OUT is valid after a wake-up or a change of UNITY
 
 3 Operating conditions
 ======================
@@ -437,11 +441,12 @@ holds 1.2 Vpp at THD below -80 dB at every corner, and 1.4 Vpp below -75 dB.
 8 Layout
 ========
 
-The core, from the input stage to the output stage, is drawn by
+The core, from the input stages to the output stage, is drawn by
 ``layout/citob_core.tcl`` from the kit's device generators in two rows that
-face one routing channel, 277 um by 46 um (12,857 um2). The input pair is a
-common-centroid ABBA array with dummies, and the floating NMOS pair and its
-left-branch copy form a second ABBA group. The Miller capacitors and nulling
+face one routing channel, 846.6 um by 48.2 um (40,808 um2). The follower's stage takes the left end,
+with both of its pairs and its mirrors in common centroid. The inverting
+input pair is a common-centroid ABBA array with dummies, and the floating
+NMOS pair and its left-branch copy form a second ABBA group. The Miller capacitors and nulling
 resistors sit beside the output pair. The core passes both DRC decks and
 LVS, and every figure of section 4 marked extracted uses its
 capacitance-only extraction. The bias generator, feedback network, power-on
@@ -454,7 +459,11 @@ reset and sequencer are not drawn.
 9 Sources of the figures
 ========================
 
-Section 4 comes from one ``make test`` run of commit 4cbe8fc, whose three
+Section 4 gives the inverting mode as it was before the follower stage was
+added, from one ``make test`` run of commit 4cbe8fc. The figures of the
+present circuit in both modes are in the README (section 1) and in section 8
+of the design review, from the run that the README names. Section 4 came
+from one ``make test`` run of commit 4cbe8fc, whose three
 configurations ended SIGNOFF PASS, and the clean-clone CI run of the
 committed datasheet printed the same figures (README, section 1). The model
 curves and ``doc/records/`` come from ``make sweep`` and ``make spectrum`` on

@@ -325,5 +325,30 @@ gave 0.91 mV, and mirrors of 800 um2 each gave 0.78 mV, but both put up to
 27 pF on DL and DR, and the follower's phase margin fell to 55.6 deg at
 ff_hot. The mirrors' gm over Id can't be lowered, since a larger VSG takes
 the NMOS pair's drain headroom with IN at VDD (40 mV at ss_cold). The row
-stays open with the first sizes, and the follower's THD under mismatch
-meets -60 dB in every sample at ss_cold.
+stays open with the first sizes. On the extracted core the step's sigma is
+1.28 mV, and the follower's THD under mismatch at ss_cold meets -60 dB in
+each of its 10 samples with 0.6 dB to spare in the worst (the CI run that
+the README names).
+
+6.8 Leakage of the idle switches in power-down
+----------------------------------------------
+
+The first extracted run put the power-down current at 1.08 uA at ff_hot,
+above the 1 uA limit. The short across the idle Miller capacitor held CFP at
+PG, which power-down pulls to VDD, so the off PMOS half of the 160 um
+T-gate leaked 0.68 uA from VDD into OUT. The short now closes only while
+the inverting amplifier is enabled (SPEC_ENB for XCFPS, OUT_EN and FOL_ENB
+in series for XCFN). The well switch XWFS leaked 97 nA into the common-source
+clamp and is now W 1 um, L 0.5 um. Opening the common-source clamp in
+power-down as well was tried, but then the pair's channels coupled IN to
+OUT and OUT moved by more than 1 mVpp, so the clamp stays. The schematic
+gives 0.29 uA at ff_hot (pd).
+
+6.9 DC sweeps under signoff
+---------------------------
+
+The first follower offset bench swept IN in 10 mV steps with a DC sweep.
+On the extracted core each corner took more than 9 minutes, because signoff's
+compatibility mode runs gmin stepping at every point (4.2). The bench now
+ramps IN over 5 ms in a transient. It gives the same shift and step within
+3 uV on the schematic and takes 40 s a corner on the extracted core.

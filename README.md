@@ -5,40 +5,80 @@ inverting amplifier of gain -1 that takes an on-chip signal about mid-supply off
 the die, at 1.2 Vpp into 10 kOhm in parallel with 20 pF, with THD of -60 dB or
 better. It powers down below 1 uA, and a SystemVerilog sequencer wakes it in a
 fixed number of clock cycles and raises READY once the output is valid.
+With UNITY high the same pins make a unity-gain follower of IN, with a
+rail-to-rail input stage of its own.
 
 The amplifier is a folded cascode with a pfet_01v8_lvt input pair, a cascoded
 PMOS load and a common-source output pair. A floating complementary pair in the
 right folded branch level-shifts both output gate drives and holds the
 quiescent current in a translinear loop with two diode stacks.
 
+The follower has its own complementary input pair (pfet_01v8_lvt and
+nfet_01v8_lvt), with gates on IN and on the pad node OUT. A current switch
+hands the tail from the PMOS pair to the NMOS pair near mid-supply, and two
+wide-swing cascoded PMOS mirrors fold the NMOS pair's currents into the same
+folding nodes, so every branch keeps its current at any split. UNITY selects
+which stage has its tail and switches in a second pair of Miller capacitors
+for the feedback factor of 1. No switch stands in a signal path.
+
 The core is drawn by one Magic script from the kit's device generators, in
-two device rows that face one routing channel, 277 um by 46 um in all. The
-input pair is an ABBA array with a dummy at each end, and the floating NMOS
-pair and its left-branch copy form a second ABBA group. Each translinear
-stack sits beside the output device that it copies, and the Miller
-capacitors and nulling resistors close the row beside the output pair.
+two device rows that face one routing channel, 846.6 um by 48.2 um (40,808 um2) in all. The follower's
+stage takes the left end. Its PMOS pair is an ABBA array with dummies and
+shares one well with the current switch beside it, its NMOS pair is a second
+ABBA array, and the two PMOS mirrors sit side by side in one common-centroid
+group with their cascodes below them. The inverting input pair is an ABBA
+array with a dummy at each end, and the floating NMOS pair and its
+left-branch copy form another ABBA group. Each translinear stack sits beside
+the output device that it copies, and the four Miller capacitors and the
+nulling resistors close the rows beside the output pair.
 
 ![citob_core layout](doc/citob_core_layout.png)
 
 ```
-              20k Rin            20k Rf
-   IN  ---/\/\/---+---------/\/\/----------+
-                  |                         |
-                  |  INM   citob_core       |
-                  +----|-\  PMOS LVT pair ->|
-   VCM ----------------|+/  NMOS folded     +------------ OUT  (10k || 20 pF)
-                          |  cascode, class-AB
-                          |  pair, CS output,
-   IREF -> citob_bias ====+  Miller Cc + Rz
-            VBP VCP VCN VBN
-               ^ BIAS_EN    ^ AMP_EN  ^ OUT_EN
-               |            |         |
-   CLK  ---> citob_seq (SystemVerilog) ------------------> READY
-   PD   --->    ^ POR_N
-   VDD  ---> citob_por
+                 20k Rin             20k Rf
+   IN  --+-----/\/\/-----+-------/\/\/---------+
+         |               |                     |
+         |               |  INM  citob_core    |
+         |               +--|-\  PMOS LVT   -->|
+         |      VCM --------|+/  pair          |
+         |                       (UNITY low)   +------ OUT (10k || 20 pF)
+         +------------------|+\  follower   -->|
+                    OUT ----|-/  PMOS and NMOS
+                                 LVT pairs (UNITY high)
+                  both into one NMOS folded cascode, class-AB pair,
+                  CS output, Miller Cc + Rz
+
+   IREF  ---> citob_bias  (VBP VCP VCN VBN, VSW)
+                 ^ BIAS_EN      ^ AMP_EN    ^ OUT_EN
+                 |              |           |
+   CLK   ---> citob_seq (SystemVerilog) -----------------> READY
+   PD    --->    ^ POR_N
+   UNITY --->    |          (UNITY synchronised to CLK)
+   VDD   ---> citob_por
 ```
 
+The top cell citob has these pins. Logic levels are in the VDD domain.
+
+| Pin | Type | Function |
+|-----|------|----------|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| IN | input | signal about VCM |
+| OUT | output | pad output, high impedance in power-down |
+| VCM | input | half-supply reference, drives MOS gates only |
+| IREF | input | 10 uA reference current |
+| CLK | input | 10 MHz sequencer clock |
+| PD | input | power-down, active high, asynchronous |
+| UNITY | input | low for the inverting amplifier of gain -1, high for the unity-gain follower; synchronised to CLK |
+| READY | output | high once OUT is valid after a wake-up or a change of UNITY |
+
 ## 1 Results
+
+The table below is the inverting amplifier as signed off before the
+follower stage. The follower's rows, the inverting mode's phase margin at
+every corner after this step, PSRR, power-down and the mode change, read
+from the CI run of commit 2a0cd34 on the extracted core, are in section 8
+of the design review. One row is open there, follow_step, listed with its
+reason in `signoff/pending`.
 
 All figures below come from one `make test` run of commit 4cbe8fc, which
 runs `signoff run` on each configuration in `signoff/`. Each of the three
@@ -153,7 +193,7 @@ The project needs these tools on the path:
 | `benches/char/`, `benches/curves/` | Characterisation decks of citob_por and citob_fb, and the decks that write the datasheet's curve data, run by hand or by `make curves` |
 | `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records |
 | `flow/` | The stock OpenROAD flow of citob_seq on sky130hd: script, timing session, configuration and constraints |
-| `layout/` | citob_core.tcl, the Magic script that places and wires the core |
+| `layout/` | citob_core.tcl, the Magic script that places and wires the core, and rows.tcl, the row-placing procedures that it sources |
 | `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
 | `tests/` | `measure_test.tcl` and its records in `tests/cases/` (written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
 | `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
