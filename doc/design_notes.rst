@@ -352,3 +352,18 @@ On the extracted core each corner took more than 9 minutes, because signoff's
 compatibility mode runs gmin stepping at every point (4.2). The bench now
 ramps IN over 5 ms in a transient. It gives the same shift and step within
 3 uV on the schematic and takes 40 s a corner on the extracted core.
+
+6.10 Slew fit that read the input edge
+--------------------------------------
+
+The model's slew fit took the steepest point of OUT over a 1.2 V step. With
+the follower stage in place that point is no longer on the slewing edge: in
+the 5 ns of the input edge the step couples through the resistors and the
+Miller capacitors, and OUT moves at about 5 V/us for a few nanoseconds
+(5.28 V/us at tt from the fit's deck on the extracted core of commit
+2a0cd34, against 3.00 V/us between 20% and 80% of the same edge). The
+planted fault that halves the PMOS bias went unnoticed in the CI run of
+commit ba048e4: its edges slew at 1.36 V/us between 20% and 80% at tt, but
+the steepest point stayed at 4.2 to 4.7 V/us, above the 2 V/us bound. The fit
+now takes the slope between 20% and 80% of each edge, as the slew bench
+does, so model_slew and the model's slew limits are the slewing edge's.

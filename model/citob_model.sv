@@ -29,7 +29,7 @@ module citob_model (
     real   ugf_hz         = 4.217e6;    // amplifier, |T(10 kHz)| * 10 kHz / beta
     real   a0_db          = 83.3;       // amplifier, |T| at 1 Hz over beta
     real   p2_hz          = 6.435e6;    // from the loop's phase at its crossover, 20 pF
-    real   slew_rise      = 3.14;       // V/us, steepest edge of a 1.2 V output step
+    real   slew_rise      = 3.14;       // V/us, 20% to 80% of a 1.2 V output step
     real   slew_fall      = 3.05;       // V/us
     real   out_high       = 1.792;      // V, highest OUT with IN at VSS
     real   out_low        = 0.018;      // V, lowest OUT with IN at VDD
