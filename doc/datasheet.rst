@@ -146,7 +146,8 @@ ff_cold and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 Typical is tt. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
 parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from the
 named bench of ``signoff/citob.toml`` on the extracted core with the other
-blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
+blocks as schematics, with UNITY low, in the clean-clone CI run of commit
+77032f9 (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -160,22 +161,22 @@ blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
      - Limit
      - Bench, netlist
    * - THD, 10 kHz, 1.2 Vpp
-     - -98.7
-     - -96.2
-     - -83.9
+     - -98.6
+     - -95.9
+     - -83.6
      - dB
      - -60 max
      - thd, extracted
    * - THD, 10 kHz, 1.4 Vpp
-     - -97.6
-     - -94.6
-     - -75.8
+     - -97.5
+     - -94.3
+     - -75.4
      - dB
      - -60 max (stretch)
      - thd, extracted
    * - Output swing at THD of -60 dB
-     - 1.53
-     - 1.73
+     - 1.52
+     - 1.72
      - 1.93
      - Vpp
      -
@@ -190,104 +191,104 @@ blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
    * - Signed gain, woken by the sequencer, 50 Ohm source
      - -0.99987
      - -0.99985
-     - -0.99979
+     - -0.99978
      -
      - -1.01 to -0.99
      - system, extracted
    * - Output noise, 100 Hz to 1 MHz
-     - 71.5
-     - 78.7
-     - 86.1
+     - 71.4
+     - 78.6
+     - 85.9
      - uVrms
      - 150 max
      - noise, extracted
    * - Input offset, sigma, untrimmed (30 samples)
      -
-     - 2.30
+     - 1.39
      -
      - mV
      - 4 max
      - offset, extracted
    * - Phase margin, 50 pF
-     - 60.7
-     - 64.6
-     - 65.7
+     - 64.9
+     - 65.5
+     - 66.7
      - deg
      - 55 min
      - stb, extracted
    * - Gain margin, 50 pF
-     - 17.4
-     - 17.7
-     - 18.2
+     - 17.9
+     - 18.6
+     - 19.4
      - dB
      - 10 min
      - stb, extracted
    * - Loop unity-gain frequency
-     - 1.67
-     - 2.07
-     - 2.60
+     - 1.65
+     - 2.04
+     - 2.56
      - MHz
      -
      - ugf, extracted
    * - Closed-loop bandwidth, -3 dB
-     - 2.43
-     - 3.07
-     - 3.90
+     - 2.32
+     - 2.93
+     - 3.73
      - MHz
      -
      - ugf, extracted
    * - Slew rate, rising, 20% to 80% of a 1.2 V step
-     - 2.53
-     - 3.03
-     - 3.46
+     - 2.51
+     - 3.00
+     - 3.40
      - V/us
      -
      - slew, extracted
    * - Slew rate, falling
-     - 2.36
-     - 2.96
-     - 3.46
+     - 2.34
+     - 2.95
+     - 3.44
      - V/us
      -
      - slew, extracted
-   * - Slew rate, steepest rising edge
-     - 2.66
-     - 3.14
-     - 3.62
+   * - Slew rate, rising, model fit
+     - 2.51
+     - 3.00
+     - 3.40
      - V/us
      - 2 min
      - model fit, extracted
    * - Settling to 0.1% of a 1.2 V step, 20 pF
-     - 467
-     - 586
-     - 732
+     - 452
+     - 615
+     - 760
      - ns
      -
      - settle, extracted
    * - Settling to 0.1% of a 1.2 V step, 50 pF
-     - 527
-     - 606
-     - 638
+     - 514
+     - 521
+     - 669
      - ns
      -
      - settle, extracted
    * - PSRR, VDD to OUT, 1 kHz
-     - 55.3
-     - 74.7
-     - 76.3
+     - 74.5
+     - 76.6
+     - 78.6
      - dB
-     -
+     - 70 min
      - psrr, extracted
    * - PSRR, VDD to OUT, 100 kHz
-     - 35.0
-     - 37.4
-     - 39.8
+     - 34.8
+     - 37.1
+     - 39.6
      - dB
      -
      - psrr, extracted
    * - Supply current, bias included
      -
-     - 201
+     - 202
      -
      - uA
      - 400 max
@@ -295,14 +296,14 @@ blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
    * - Supply current in power-down, ff_hot
      -
      -
-     - 0.227
+     - 0.305
      - uA
      - 1 max
      - pd, extracted
    * - Sequencer leakage in power-down, estimate
      -
      -
-     - 0.47
+     - 0.55
      - uA
      -
      - flow, Liberty
@@ -328,24 +329,25 @@ blocks as schematics, in the ``make test`` run of commit 4cbe8fc (section 9).
      - 10 max
      - startup, extracted
    * - Model THD against the transistors, 1.2 Vpp
-     - 0.26
-     - 1.54
-     - 1.72
+     - 0.20
+     - 1.49
+     - 1.60
      - dB
      - 6 max
      - model, model and extracted
 
-The worst power-down current is the transistors' 0.227 uA plus the
+The worst power-down current is the transistors' 0.305 uA plus the
 sequencer's estimated leakage. The estimate comes from the routed
 sequencer's power report on the kit's ff 100 C 1.95 V library, which is
-hotter than the specification's 85 C, so the sum of 0.70 uA is high. The
+hotter than the specification's 85 C, so the sum of 0.85 uA is high. The
 sequencer is simulated by d_cosim, which draws no current, so its leakage is
 not in the pd bench. The clipping levels are the DC transfer's extremes with
 IN driven to each rail. The settling benches at ss_cold and ff_cold find
 their operating point only through ngspice's transient fallback. Their
 records were read and hold OUT within 1 uV of VCM - 0.6 V for the
-microsecond before the step. The low PSRR at 1 kHz at ff_hot has not been
-traced to its path.
+microsecond before the step. PSRR at 1 kHz is bounded at 70 dB at every
+corner since the floating pair's left-branch copy was narrowed, which keeps
+the left branch driven at ff_hot (design review, G1).
 
 5 Typical curves
 ================
@@ -459,14 +461,14 @@ reset and sequencer are not drawn.
 9 Sources of the figures
 ========================
 
-Section 4 gives the inverting mode as it was before the follower stage was
-added, from one ``make test`` run of commit 4cbe8fc. The figures of the
-present circuit in both modes are in the README (section 1) and in section 8
-of the design review, from the run that the README names. Section 4 came
-from one ``make test`` run of commit 4cbe8fc, whose three
-configurations ended SIGNOFF PASS, and the clean-clone CI run of the
-committed datasheet printed the same figures (README, section 1). The model
-curves and ``doc/records/`` come from ``make sweep`` and ``make spectrum`` on
-the same commit, with only README edits uncommitted, which the records note. The noise figure is the ``.noise`` analysis of the
+Section 4 gives the inverting mode of the present circuit, with the
+follower's stage idle, from the clean-clone CI run of commit 77032f9, whose
+``make test`` took 6510 s and ended SIGNOFF PASS for citob_core and
+citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
+as its one open row. The follower's figures are in the README (section 1).
+The curves of section 5 were committed with commit 04d8936, before the
+follower stage was added. The model curves and ``doc/records/`` come from
+``make sweep`` and ``make spectrum`` on commit 4cbe8fc, with only README
+edits uncommitted, which the records note. The noise figure is the ``.noise`` analysis of the
 amplifier with its enables held static, as ngspice has no periodic noise
 analysis, so it is an estimate for the clocked system.

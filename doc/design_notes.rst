@@ -363,7 +363,11 @@ Miller capacitors, and OUT moves at about 5 V/us for a few nanoseconds
 (5.28 V/us at tt from the fit's deck on the extracted core of commit
 2a0cd34, against 3.00 V/us between 20% and 80% of the same edge). The
 planted fault that halves the PMOS bias went unnoticed in the CI run of
-commit ba048e4: its edges slew at 1.36 V/us between 20% and 80% at tt, but
-the steepest point stayed at 4.2 to 4.7 V/us, above the 2 V/us bound. The fit
-now takes the slope between 20% and 80% of each edge, as the slew bench
-does, so model_slew and the model's slew limits are the slewing edge's.
+commit ba048e4. In the fault's run folders of a clean-clone run of commit
+2a0cd34 the steepest point stayed at 4.2 to 4.7 V/us (tt, ss_hot and
+ff_hot), above the 2 V/us bound, while the fit's deck on the fault's tt
+netlist slews at 1.36 V/us between 20% and 80%. The fit now takes the
+slope between 20% and 80% of each edge, as the slew bench does, so
+model_slew and the model's slew limits are the slewing edge's. In the CI
+run of commit 77032f9 model_slew is 2.51 V/us at worst (ss_cold), and the
+fault gives 1.04 to 1.47 V/us at all five corners.

@@ -466,6 +466,16 @@ table gives each with the row that caught it in the same run.
        instead of through its two mirrors
      - row follow_iq of citob_schematic, 0.35 at tt, 0.91 at ss_cold and 0.44 at ff_hot (follow_op on the schematic)
 
+The CI run of commit 77032f9 caught all five again. The halved PMOS bias
+gave model_slew of 1.04 to 1.47 V/us at all five corners, with the slope now
+taken between 20% and 80% of each edge. The CI run of commit ba048e4, whose
+fit still took the steepest point of OUT, missed the fault, because the
+input edge's coupling set that point at 4.2 to 4.7 V/us (design notes
+6.10).
+The summed NMOS pair gave follow_iq of 0.35 to 0.91 at all five corners,
+the VCN diode fault a headroom of -61.5 to -37.5 mV, the logic fault 1478
+failed checks of seq_bench, and the layout fault an LVS mismatch.
+
 8 Follower mode
 ===============
 
@@ -581,3 +591,113 @@ test), and the follower's at the same corners.
      - 65.4 deg
      - 62.7 deg
 
+Every row of the inverting mode before this step (the make test run of
+commit 4cbe8fc, section 6) and after it (the CI run of commit 77032f9),
+each the worst over its corners, with the corner where it fell. The model
+slew fit took the steepest point of OUT before and takes the slope between
+20% and 80% of the edge after (design notes 6.10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - THD, 1.2 Vpp
+     - -60 dB max
+     - -83.9 dB (ss_cold)
+     - -83.59 dB (ss_cold)
+   * - Output noise
+     - 150 uV max
+     - 86.1 uV (ss_hot)
+     - 85.91 uV (ss_hot)
+   * - Phase margin, 50 pF
+     - 55 deg min
+     - 60.7 deg (ff_hot)
+     - 64.86 deg (ss_cold)
+   * - Gain margin, 50 pF
+     - 10 dB min
+     - 17.4 dB (ff_cold)
+     - 17.89 dB (ff_hot)
+   * - Offset sigma, 30 samples
+     - 4 mV max
+     - 2.30 mV (tt)
+     - 1.389 mV (tt)
+   * - Quiescent supply current
+     - 400 uA max
+     - 201 uA (tt)
+     - 201.5 uA (tt)
+   * - Power-down supply current
+     - 1 uA max
+     - 0.23 uA (ff_hot)
+     - 0.305 uA (ff_hot)
+   * - Wake-up
+     - 10 us max
+     - 7.15 us (ss_cold)
+     - 7.152 us (ss_cold)
+   * - Start-up
+     - 10 us max
+     - 7.15 us (ss_cold)
+     - 7.152 us (ss_cold, PD high)
+   * - Signed gain
+     - -1.01 to -0.99
+     - -0.9998 (ff_hot)
+     - -0.9998 (ff_hot)
+   * - Model THD against the transistors
+     - 6 dB max
+     - 1.72 dB (ff_cold)
+     - 1.601 dB (ff_cold)
+   * - THD at 1.2 Vpp, typical
+     - -72 dB max
+     - -96.2 dB (tt)
+     - -95.86 dB (tt)
+   * - THD at 1.4 Vpp
+     - -60 dB max
+     - -75.8 dB (ss_hot)
+     - -75.43 dB (ss_hot)
+   * - THD under mismatch, 10 samples
+     - -60 dB max
+     - -83.2 dB (ss_cold)
+     - -82.37 dB (ss_cold, sample 8)
+   * - THD at 1.62 V
+     - -60 dB max
+     - -90.8 dB (ff_hot)
+     - -88.94 dB (ff_hot)
+   * - OUT error at and after READY
+     - 1 mV max
+     - 0.002 mV (ss_hot)
+     - 0.001201 mV (ss_cold)
+   * - OUT move during wake
+     - 550 mV min
+     - 597.2 mV (ff_hot)
+     - 597.4 mV (ff_hot)
+   * - Model slew fit
+     - 2 V/us min
+     - 2.66 V/us (ss_cold), steepest point
+     - 2.511 V/us (ss_cold)
+   * - Supply rejection at 1 kHz
+     - 70 dB min after, no bound before
+     - 55.3 dB (ff_hot)
+     - 74.46 dB (ss_hot)
+   * - Headroom
+     - 0 mV min
+     - 43.5 mV (ss_cold)
+     - 43.49 mV (ss_cold)
+   * - Headroom at 1.62 V
+     - 0 mV min
+     - 42.3 mV (ff_hot)
+     - 42.13 mV (ff_hot)
+   * - Output pair Iq under mismatch
+     - 0.15 max
+     - 0.054 (tt)
+     - 0.07371 (tt)
+   * - Noise of the folding sinks
+     - 95 uV max
+     - 71.9 uV (ss_hot)
+     - 71.8 uV (ss_hot)
+   * - Floating branch current in power-down
+     - 10 nA max
+     - 0.09 nA (ff_hot)
+     - 0.09477 nA (ff_hot)

@@ -73,81 +73,103 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 
 ## 1 Results
 
-The table below is the inverting amplifier as signed off before the
-follower stage. The follower's rows, the inverting mode's phase margin at
-every corner after this step, PSRR, power-down and the mode change, read
-from the CI run of commit 2a0cd34 on the extracted core, are in section 8
-of the design review. One row is open there, follow_step, listed with its
-reason in `signoff/pending`.
-
-All figures below come from one `make test` run of commit 4cbe8fc, which
-runs `signoff run` on each configuration in `signoff/`. Each of the three
-configurations ended `SIGNOFF PASS`, and `signoff/pending` is empty. A
-clean-clone CI run of commit 04d8936 (the same circuits, benches and
-configurations, with the datasheet added) printed the same figures in every
-row, ended each configuration with `SIGNOFF PASS`, and took 1127 s of wall
-time in `make test` on 8 cores. Its longest bench was system at ff_cold,
-about 8.4 minutes from its run folder's file times.
+All figures below come from one clean-clone CI run of commit 77032f9, whose
+`make test` runs `signoff run` on each configuration in `signoff/`.
+`citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and `citob` ended
+`SIGNOFF OPEN`, whose one open item is the row follow_step that
+`signoff/pending` lists. `make test` took 6510 s of wall time on 8 cores,
+and CI ended with exit 0. Its longest bench was system at ff_cold with UNITY
+high, 1472 s from its run folder's file times.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
-ss_hot, ff_cold, ff_hot). In `signoff/citob.toml` every bench simulates
-citob_core as extracted from its layout (capacitance only), with the other
-blocks as schematics. The rows in `signoff/citob_schematic.toml` read device
-quantities, so they run on the schematic. The datasheet (`doc/datasheet.rst`)
-gives least, typical and greatest values of every figure.
+ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
+`signoff/citob.toml` every bench simulates citob_core as extracted from its
+layout (capacitance only), with the other blocks as schematics. The rows in
+`signoff/citob_schematic.toml` read device quantities, so they run on the
+schematic. The datasheet (`doc/datasheet.rst`) gives least, typical and
+greatest values of the inverting mode, and the design review gives the
+inverting mode's rows before and after the follower stage was added.
 
-The specification's rows and the project's rows of `signoff/citob.toml` are
-these.
+The specification's rows, all in the inverting mode (UNITY low):
 
-| Row | Limit | Worst | Corner | Netlist | Status |
-|-----|-------|-------|--------|---------|--------|
-| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | -83.9 dB | ss_cold | extracted core | met |
-| Output noise, 100 Hz to 1 MHz | 150 uV max | 86.1 uV | ss_hot | extracted core | met |
-| Phase margin, 10 kOhm, 50 pF | 55 deg min | 60.7 deg | ff_hot | extracted core | met |
-| Gain margin, 10 kOhm, 50 pF | 10 dB min | 17.4 dB | ff_cold | extracted core | met |
-| Offset sigma, untrimmed | 4 mV max | 2.30 mV | tt, 30 samples | extracted core | met |
-| Quiescent supply current | 400 uA max | 201 uA | tt | extracted core | met |
-| Power-down supply current | 1 uA max | 0.23 uA | ff_hot | extracted core | met |
-| Wake-up, PD release to READY, OUT settled | 10 us max | 7.15 us | ss_cold | extracted core | met |
-| Start-up from zero supply, PD low and high | 10 us max | 7.15 us | ss_cold, PD high | extracted core | met |
-| Signed gain, sequencer in d_cosim | -1.01 to -0.99 | -0.9998 | ff_hot | extracted core | met |
-| Model THD against the transistors, 1.2 Vpp | 6 dB max | 1.72 dB | ff_cold | model, extracted core | met |
-| Sequencer bench around the model | 0 failures | 0 of 3,799 checks | | RTL and model | met |
-| Sequencer reset test in Icarus | 0 unknown outputs | 0 of 4,800 samples | | RTL | met |
-| Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | 77.653 ns | | routed sequencer | met |
-| Stock flow, hold slack | 0 ns min | 0.159 ns | | routed sequencer | met |
-| Stock flow, routing and DRC violations | 0 max | 0 | | routed sequencer | met |
-| Sequencer outputs high under reset | 0 max | 0 | | RTL | met |
-| Steepest rising edge, model fit | 2 V/us min | 2.66 V/us | ss_cold | extracted core | met |
-| THD under mismatch, 1.2 Vpp | -60 dB max | -83.2 dB | ss_cold, 10 samples | extracted core | met |
-| THD, fast and hot at 1.62 V | -60 dB max | -90.8 dB | ff_hot at 1.62 V | extracted core | met |
-| OUT error at and after READY | 1 mV max | 0.002 mV | ss_hot | extracted core | met |
-| OUT move during wake | 550 mV min | 597.2 mV | ff_hot | extracted core | met |
-| THD at 1.2 Vpp, typical (stretch) | -72 dB max | -96.2 dB | tt | extracted core | met |
-| THD at 1.4 Vpp (stretch) | -60 dB max | -75.8 dB | ss_hot | extracted core | met |
-| Sequencer leakage, PD high (reported) | none | 0.47 uA | ff 100 C 1.95 V Liberty | routed sequencer | reported |
-| Core area (reported) | none | 12,857 um2 | | layout, 277 um by 46 um | reported |
+| Row | Limit | Netlist | Worst | Corner | Status |
+|-----|-------|---------|-------|--------|--------|
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -83.59 dB | ss_cold | met |
+| Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 85.91 uV | ss_hot | met |
+| Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.86 deg | ss_cold | met |
+| Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.89 dB | ff_hot | met |
+| Offset sigma, untrimmed | 4 mV max | extracted core | 1.389 mV | tt, sigma of 30 samples | met |
+| Quiescent supply current | 400 uA max | extracted core | 201.5 uA | tt | met |
+| Power-down supply current | 1 uA max | extracted core | 0.305 uA | ff_hot | met |
+| Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
+| Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
+| Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
+| Signed gain, sequencer in d_cosim | -1.01 to -0.99 | extracted core | -0.9998 | ff_hot | met |
+| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.601 dB | ff_cold | met |
+| Sequencer bench around the model, failed checks | 0 max | RTL and model | 0 | | met |
+| Sequencer reset test in Icarus, unknown outputs | 0 max | RTL | 0 | | met |
+| Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | routed sequencer | 77.87 ns | | met |
+| Stock flow, hold slack | 0 ns min | routed sequencer | 0.145 ns | | met |
+| Stock flow, routing and DRC violations | 0 max | routed sequencer | 0 | | met |
+| THD at 1.2 Vpp, typical (stretch) | -72 dB max | extracted core | -95.86 dB | tt | met |
+| THD at 1.4 Vpp (stretch) | -60 dB max | extracted core | -75.43 dB | ss_hot | met |
+| Core area (reported) | none | layout | 40,808 um2 |  | printed |
 
-The datasheet rows of `signoff/citob.toml` (PSRR, slew rate, settling,
-swing at -60 dB THD, unity-gain frequency and bandwidth) are stretch rows
-with no bound, printed at every corner. Four planted faults, two in
-circuits, one in the layout and one in the logic, are each caught by their
-row, as the design review lists.
+The project's rows of the inverting mode:
 
-The same run gave these rows of the other two configurations.
+| Row | Limit | Netlist | Worst | Corner | Status |
+|-----|-------|---------|-------|--------|--------|
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.37 dB | ss_cold, sample 8 | met |
+| THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.94 dB | ff_hot, 1.62 V | met |
+| OUT error at and after READY | 1 mV max | extracted core | 0.001201 mV | ss_cold | met |
+| OUT move during wake | 550 mV min | extracted core | 597.4 mV | ff_hot | met |
+| Sequencer outputs high under reset | 0 max | RTL | 0 | | met |
+| Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.511 V/us | ss_cold | met |
+| Supply rejection at 1 kHz | 70 dB min | extracted core | 74.46 dB | ss_hot | met |
+| Sequencer leakage, PD high, Liberty (reported) | none | routed sequencer | 0.5486 uA | ff, 100 C, 1.95 V | printed |
+| Headroom, least VDS - VDSAT | 0 mV min | schematic | 43.49 mV | ss_cold | met |
+| Headroom, fast and hot at 1.62 V | 0 mV min | schematic | 42.13 mV | ff_hot, 1.62 V | met |
+| Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.07371 | tt, sigma/mean of 30 samples | met |
+| Noise of the folding sinks | 95 uV max | schematic | 71.8 uV | ss_hot | met |
+| Floating branch current in power-down | 10 nA max | schematic | 0.09477 nA | ff_hot | met |
+| Core supply current, unity follower, bias from citob_bias | 40 to 300 uA | extracted core | 131.5 to 206.0 uA | ss_cold, ff_hot | met |
 
-| Row | Limit | Worst | Corner | Netlist | Status |
-|-----|-------|-------|--------|---------|--------|
-| Headroom, least VDS - VDSAT | 0 mV min | 43.5 mV | ss_cold | schematic | met |
-| Headroom, fast and hot at 1.62 V | 0 mV min | 42.3 mV | ff_hot at 1.62 V | schematic | met |
-| Output pair Iq under mismatch, sigma over mean | 0.15 max | 0.054 | tt, 30 samples | schematic | met |
-| Noise of the folding sinks | 95 uV max | 71.9 uV | ss_hot | schematic | met |
-| Floating branch current in power-down | 10 nA max | 0.09 nA | ff_hot | schematic | met |
-| Core supply current, unity follower | 40 to 300 uA | 131.5 to 205.6 uA | ss_cold, ff_hot | extracted core | met |
+The project's rows of the follower mode (UNITY high) and of the mode change:
 
-`signoff/citob_core.toml` also finds no DRC error in the kit's KLayout deck or
-in Magic's rules, and an LVS match of 42 devices and 13 ports. The crossings
-of process, supply, temperature and passives, with their figures, are in the
-design review.
+| Row | Limit | Netlist | Worst | Corner | Status |
+|-----|-------|---------|-------|--------|--------|
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -68.21 dB | ff_hot | met |
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -60.57 dB | ss_cold, sample 7 | met |
+| THD at 1.4 Vpp (stretch) | none | extracted core | -68.49 dB | ff_hot | printed |
+| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.275 mV | tt, sigma of 30 samples | open, pending |
+| Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3576 mV | ff_hot | met |
+| Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 62.65 deg | ff_hot | met |
+| Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 13.95 dB | ff_hot | met |
+| Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.1039 | ss_cold | met |
+| Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1279 | ff_hot | met |
+| Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.07572 | ss_cold | met |
+| Signed gain, sequencer in d_cosim | 0.99 to 1.01 | extracted core | 0.9997 | ff_hot | met |
+| Quiescent supply current | 400 uA max | extracted core | 233.6 uA | tt | met |
+| Power-down supply current | 1 uA max | extracted core | 0.305 uA | ff_hot | met |
+| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.066 mV | ff_hot, UNITY low | met |
+| Supply rejection at 1 kHz (stretch) | none | extracted core | 71.07 dB | ss_hot | printed |
+| UNITY change to READY low, clock edges | 2 max | extracted core | 2 cycles | every corner | met |
+| OUT error at and after READY, mode change | 1 mV max | extracted core | 0.05533 mV | ss_hot | met |
+| UNITY change to READY high | 10 us max | extracted core | 3.192 us | ss_cold | met |
+| OUT move between the modes' levels | 500 mV min | extracted core | 599 mV | ff_hot | met |
+
+One row is open: the follower's offset step between the pairs, after three
+recorded attempts (design notes 6.7). `signoff/pending` lists it with its
+best figure and reason, and CI prints that list.
+
+The datasheet rows of `signoff/citob.toml` (PSRR at 100 kHz, slew rate,
+settling, swing at -60 dB THD, unity-gain frequency and bandwidth) are
+stretch rows with no bound, printed at every corner. Five planted faults,
+three in circuits, one in the layout and one in the logic, are each caught by their
+row, as the design review lists. `signoff/citob_core.toml` also finds no DRC
+error in the kit's KLayout deck or in Magic's rules, and an LVS match of 79
+devices and 18 ports. The core is 846.6 um by 48.2 um (40,808 um2). The
+crossings of process, supply, temperature and passives, with their figures,
+are in the design review.
 
 ## 2 Use
 
