@@ -368,6 +368,7 @@ commit ba048e4. In the fault's run folders of a clean-clone run of commit
 ff_hot), above the 2 V/us bound, while the fit's deck on the fault's tt
 netlist slews at 1.36 V/us between 20% and 80%. The fit now takes the
 slope between 20% and 80% of each edge, as the slew bench does, so
-model_slew and the model's slew limits are the slewing edge's. In the CI
+model_slew and the model's slew limits are the slewing edge's. Both now
+run one deck, benches/slew_step.inc, so the two cannot drift apart. In the CI
 run of commit 77032f9 model_slew is 2.51 V/us at worst (ss_cold), and the
 fault gives 1.04 to 1.47 V/us at all five corners.

@@ -211,7 +211,7 @@ The project needs these tools on the path:
 | `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob (the levels above) |
 | `rtl/` | citob_seq and its d_cosim wrapper |
 | `model/` | The real-number model `citob_model.sv`, its sine testbench, the fit script `fit.tcl` with its decks in `model/fit/`, and `sweep.tcl` for the amplitude sweep and long spectra |
-| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
+| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc), with the output step that the slew bench and the model's slew fit share (slew_step.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
 | `benches/char/`, `benches/curves/` | Characterisation decks of citob_por and citob_fb, and the decks that write the datasheet's curve data, run by hand or by `make curves` |
 | `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records |
 | `flow/` | The stock OpenROAD flow of citob_seq on sky130hd: script, timing session, configuration and constraints |
