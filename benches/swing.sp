@@ -43,7 +43,7 @@ while runs < runs_max and finished = 0
   * ---- One THD run, as in thd.sp ----
   alterparam vpp = $&next_in
   reset
-  tran 10n 300u 0 10n
+  tran 100n 300u 0 100n
   fourier 10k v(out)
   let runs = runs + 1
   set fourier_tag = "$&runs"

@@ -15,8 +15,10 @@ VIN     INSRC   0       sin({vdd/2} {vpp/2} 10k)
 .control
 set noaskquit
 
-* Three periods, the first two for settling
-tran 10n 300u 0 10n
+* Three periods, the first two for settling. The step is capped at 100 ns,
+* a thousand points a period, since a 10 ns cap moved no figure by more
+* than 0.002 dB and cost ten times the points.
+tran 100n 300u 0 100n
 fourier 10k v(out)
 let thd_db  = 20*log10(thd11/100)
 let hd2_db  = 20*log10(fourier11[1][2]/fourier11[1][1])

@@ -11,7 +11,7 @@ VIN     INSRC   0       sin({vdd/2} 0.6 10k)
 .control
 set num_threads=1
 set fourgridsize = 4096
-tran 10n 300u 0 10n
+tran 100n 300u 0 100n
 fourier 10k v(out)
 let transistor_thd_db = 20*log10(thd11/100)
 print transistor_thd_db
