@@ -21,7 +21,11 @@ VIN     INSRC   0       pwl(0 0.2 20u 0.2 {20u+ramp} {vdd-0.2})
 .control
 set noaskquit
 let stop = 20u + ramp
-tran 1u $&stop 0 1u
+
+* A 5 us step is a thousand points over the ramp. Both nodes are ramps
+* there, so the interpolated crossings do not feel the step (design
+* notes 7.1).
+tran 5u $&stop 0 5u
 
 * ---- Offset, output minus input ----
 * The step compares the two ends, where only one pair conducts.
