@@ -81,14 +81,27 @@ spectrum: $(RECORDS)/fit
 	tclsh model/sweep.tcl spectrum $(RECORDS)/fit/spec/model none doc/records/spectrum.txt
 
 # ---- Simulation and sign-off ----
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 # Every configuration is run, so that one failure does not hide another.
+# They run side by side, so that the short runs of citob_core and
+# citob_schematic fill the cores that the long transients of citob leave
+# idle. Each writes its own log, and the logs are printed in order.
+LOGS := $(BUILD)/logs
+
 test: rtl layout check
-	@status=0; \
+	@mkdir -p $(LOGS); \
+	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config > $(LOGS)/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do \
+	    wait $$pid || status=1; \
+	done; \
+	for config in $(CONFIGS); do \
+	    cat $(LOGS)/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
 
