@@ -39,10 +39,10 @@ xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam vdd_level = {vdd}
 
-* At each clock edge only the clock gate switches, so devices whose voltages
-* have not moved are bypassed, which halves the run. The gain moves by under
-* 1e-5, but THD under -90 dB is not resolved, so the bench prints the gain
-* alone (design notes 7.3).
+* At each clock edge only the clock gate switches. Devices whose voltages
+* have not moved are bypassed, and the run takes three fifths of the time.
+* The gain moves by under 1e-5, but THD under -90 dB is not resolved, so the
+* bench prints the gain alone (design notes 7.3).
 .options bypass=1
 
 .control

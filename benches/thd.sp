@@ -16,8 +16,8 @@ VIN     INSRC   0       sin({vdd/2} {vpp/2} 10k)
 set noaskquit
 
 * Three periods, the first two for settling. The step is capped at 100 ns,
-* a thousand points a period, since a 10 ns cap moved no figure by more
-* than 0.002 dB and cost ten times the points.
+* a thousand points a period, since a 10 ns cap cost ten times the points
+* and moved THD by 0.005 dB at most (design notes 7.1).
 tran 100n 300u 0 100n
 fourier 10k v(out)
 let thd_db  = 20*log10(thd11/100)

@@ -372,3 +372,133 @@ model_slew and the model's slew limits are the slewing edge's. Both now
 run one deck, benches/slew_step.inc, so the two cannot drift apart. In the CI
 run of commit 77032f9 model_slew is 2.51 V/us at worst (ss_cold), and the
 fault gives 1.04 to 1.47 V/us at all five corners.
+
+7 Sign-off time
+===============
+
+The costs below are CPU seconds of single-threaded ngspice runs, read from
+the file times of each run folder in a clean-clone sign-off of commit
+847d79f (``signoff run -j 6`` on each configuration in turn). That run took
+7,600 s for citob (spec 6,452 s, faults 1,148 s), 305 s for
+citob_schematic and 28 s for citob_core. The README gives the table of every
+bench before and after.
+
+7.1 Step caps of the long transients
+------------------------------------
+
+The THD transient ran 300 us with its step capped at 10 ns, so every run
+took 30,008 points whatever the waveform asked for. The thd bench makes 41
+such runs (210 s each, 8,597 s in all), the swing search up to six a corner
+(3,001 s), and the model's THD fit one a corner. With a 100 ns cap the step
+control takes about 3,000 points and shortens the step where the output
+bends. Over the 13 runs of the thd bench at tt, ss_cold and ff_hot without
+mismatch (both modes, 1.2 and 1.4 Vpp, 1.62 V), thd_db moved by 0.0045 dB at
+most (ff_hot, -96.432 to -96.437 dB) and HD2 and HD3 by 0.025 dB at most,
+against the 0.08 dB that is 1 % of the smallest THD margin (follow_thd at
+ff_hot, -68.21 dB). A 50 ns cap gave the same figures within 0.0005 dB.
+The three periods stay. Over two, the follower's THD at tt differs by
+0.008 dB, and over 120 us by 0.4 dB, since it keeps settling over the
+first 100 us.
+
+The follower offset bench ramps IN over 5 ms with its step capped at 1 us,
+5,000 points. Both nodes are straight ramps there, so the interpolated
+crossings do not need them. With a 5 us cap the run takes a third of the
+time, and at tt step_mv moved by 18 nV and offset_shift_mv by 1.6 uV,
+against 6.4 uV for 1 % of its margin.
+
+7.2 Clock edges
+---------------
+
+The six benches that run citob (system, pd, startup, wake, mode_change and
+iq) took 20,935 s, 55 % of the whole. Their cost is set by the 10 MHz
+clock. Each corner of the pulse source is a breakpoint, after which ngspice
+cuts the step to a tenth of the gap to the next corner and then doubles it
+back, so every edge costs about 20 accepted points and a few rejected ones
+whether the circuit moves or not (iq at tt: 5,454 points for 12 us, 5.9
+Newton iterations a point). Each iteration evaluates about 730
+transistors, of which 601 are the fingers of the extracted core, and the
+matrix load takes three quarters of the time. The clock is the same in power-down,
+where only the clock gate switches.
+
+The solver was the first change. ngspice here picks Sparse 1.3 unless told
+otherwise. KLU solves the same equations. On iq and system at tt, pd at
+ff_hot and wake at tt it gave the same figures within 0.02 %, and the
+error of OUT at READY within 4 pV, in two thirds of the time (iq 90 s to
+59 s). It is set for the whole citob configuration.
+The noise decks still ask for the sparse solver, since KLU gives wrong
+.noise results, and noise at tt reads 78.5796 uV with either.
+
+Two changes to the clock itself were tried and dropped.
+
+* A clock made from a sine through tanh, 0.8 ns from 10 % to 90 %, has no
+  breakpoints and halved the accepted points of iq. The step control then
+  stepped over the clock gate's switching with steps of about 2 ns. At
+  ff_hot the power-down current fell from 0.305 to 0.207 uA, because the
+  clock gate's switching current was no longer resolved. In the wake bench,
+  where it ran together with the bypass below, d_cosim stopped with "time
+  reversal in Icarus Shim VPI" after a rejected step.
+* Device bypass (.options bypass=1) skips devices whose voltages have not
+  moved, and made each iteration about twice as cheap. In the pd bench
+  it let OUT drift by 2.2 mV in power-down against 0.066 mV (ff_hot), so
+  the bench reported that OUT follows IN, and in the wake bench the error
+  of OUT at READY rose from 0.0007 to 0.55 mV. With reltol 1e-5 the pd run
+  was no faster than without bypass. Bypass is kept only where these
+  tolerances cannot show (7.3).
+
+A 100 kHz sine in the pd bench in place of the 10 kHz one would have cut
+its run to 15 us, but OUT then moved by 0.417 mV against 0.066 mV through
+the capacitive coupling, so the frequency stays. The same bench listed
+ff_hot twice, once for ipd and once for pd_out_move at unity = 0, and the
+row is now split by mode so that each mode's runs serve both rows.
+
+7.3 Device bypass in the system bench
+-------------------------------------
+
+The system bench is the longest run (914 s a run, 1,514 s at ff_cold with
+UNITY high), and its one row is the signed gain, held to +-1 %. With
+bypass and KLU it took 321 s at tt against 545 s with KLU alone, and the
+gain moved by 5.3e-6 at tt and 3.7e-6 at ff_cold, against 9.8e-5 for 1 %
+of its margin. The THD that the bench also printed read -88.2 dB at tt and
+-93.5 dB at ff_cold with bypass, against -95.8 and -98.4 dB without, so the
+bypass does not resolve distortion under -90 dB. The bench now prints the
+gain alone, and THD is the thd bench's.
+
+7.4 Loop fit at ff_cold
+-----------------------
+
+The model fit at ff_cold took 1,238 s, of which 960 s was the loop fit's
+sweep of 68 AC analyses. Each starts with a new operating point, and at
+ff_cold the direct Newton, gmin and source stepping all fail there, so
+ngspice falls back to a 10 us transient for each (about 14 s). The
+planted fault that halves the PMOS bias reruns the fit at every corner, so
+the same wait sets the length of the faults phase (1,148 s). Skipping the
+failed stepping (optran 0 0 0) saved only a fifth, and neither reltol
+1e-4 nor 1e-5 in place of 1e-6 let the direct Newton converge. The stb
+bench's operating point at ff_cold also needs source stepping, so the
+circuit, not the fit, is slow to converge there. It is not changed yet.
+
+7.5 Result
+----------
+
+In the CI run of commit 72c2fcb the benches of citob took 16,707 CPU
+seconds against 37,837, the spec phase 2,197 s and the faults 547 s, and
+``make test`` 2,748 s of wall time on 8 cores against 6,044 to 6,510 s. No
+row moved by more than 1 % of its margin. The largest changes against the
+run of commit 847d79f, each at the row's worst corner, were 0.010 dB on
+the model's agreement (ff_cold, 1.601 to 1.591 dB, against 0.044 dB),
+1.6 uV on the follower's offset shift (ff_hot, against 6.4 uV), 7.1e-6 on
+the follower's gain (ff_hot, against 9.7e-5) and 0.0013 dB on THD (tt).
+The offset sigma, the follower's step sigma, the phase and gain margins,
+noise and the supply rejection did not move in the printed digits, and the
+timing rows moved by 10 ps at most.
+
+The aim of 1,200 s is still missed. The six benches with the clock are
+three quarters of the CPU time that is left, and the loop fit at ss_cold
+and ff_cold (550 to 610 s each) sets the faults phase. The next steps are
+the operating point of the loop-broken circuit at the cold corners, and an
+extraction that gives each multi-finger device as one instance with nf,
+since the 601 finger instances of the core are five sixths of every
+iteration's devices. Magic's own merge (ext2spice merge) gives 85 devices
+but writes the fingers as a multiplier M, which the kit's mismatch model
+does not see (it divides by the instance's own mult), and it names the
+inner nets by position, where the benches probe them by name.

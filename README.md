@@ -171,11 +171,55 @@ devices and 18 ports. The core is 846.6 um by 48.2 um (40,808 um2). The
 crossings of process, supply, temperature and passives, with their figures,
 are in the design review.
 
-## 2 Use
+## 2 Sign-off time
+
+`make test` took 2,748 s of wall time on 8 cores in the clean-clone CI run
+of commit 72c2fcb, against 6,044 and 6,510 s in the CI runs of commits
+847d79f and 77032f9. Its longest single run was the system bench at
+ff_cold, 561 s. The three configurations now run side by side, and the spec
+phase of `signoff/citob.toml` took 2,197 s and its faults 547 s, while
+`citob_schematic` (445 s) and `citob_core` (55 s) ran beside them. The aim
+of 1,200 s is not met, and `signoff/pending` lists it with its reason.
+
+The table below gives the cost of each bench of `signoff/citob.toml`
+before and after the changes of design notes section 7. Before is a
+clean-clone run of commit 847d79f with `signoff run -j 6` on each
+configuration in turn (spec 6,452 s, faults 1,148 s), and after is the CI
+run of commit 72c2fcb. A run's cost is the time from the first to the last
+file written in its run folder, which is its CPU time, since every ngspice
+run has one thread. The CPU seconds of the planted bias fault, which
+reruns the model at every corner, fell from 2,649 to 1,432.
+
+| Bench | Runs before | CPU s a run | CPU s | Share | Runs after | CPU s a run | CPU s | Share |
+|-------|-----:|-----:|-----:|-----:|-----:|-----:|-----:|-----:|
+| system | 10 | 914 | 9,142 | 24.2 % | 10 | 399 | 3,988 | 23.9 % |
+| thd | 41 | 210 | 8,597 | 22.7 % | 41 | 25 | 1,039 | 6.2 % |
+| pd | 11 | 575 | 6,323 | 16.7 % | 10 | 395 | 3,951 | 23.6 % |
+| model | 5 | 658 | 3,290 | 8.7 % | 5 | 346 | 1,729 | 10.3 % |
+| swing | 5 | 600 | 3,001 | 7.9 % | 5 | 75 | 375 | 2.2 % |
+| startup | 10 | 185 | 1,850 | 4.9 % | 10 | 161 | 1,613 | 9.7 % |
+| wake | 5 | 352 | 1,759 | 4.6 % | 5 | 306 | 1,529 | 9.2 % |
+| mode_change | 5 | 330 | 1,650 | 4.4 % | 5 | 235 | 1,173 | 7.0 % |
+| follow_offset | 35 | 25 | 880 | 2.3 % | 35 | 6 | 219 | 1.3 % |
+| settle | 5 | 68 | 338 | 0.9 % | 5 | 45 | 225 | 1.3 % |
+| follow_loop | 5 | 57 | 287 | 0.8 % | 5 | 34 | 172 | 1.0 % |
+| slew | 5 | 44 | 220 | 0.6 % | 5 | 28 | 142 | 0.8 % |
+| iq | 2 | 106 | 212 | 0.6 % | 2 | 93 | 186 | 1.1 % |
+| offset | 30 | 2 | 72 | 0.2 % | 30 | 4 | 119 | 0.7 % |
+| flow | 1 | 61 | 61 | 0.2 % | 1 | 58 | 58 | 0.3 % |
+| ugf | 5 | 9 | 45 | 0.1 % | 5 | 6 | 28 | 0.2 % |
+| psrr | 10 | 4 | 42 | 0.1 % | 10 | 3 | 32 | 0.2 % |
+| stb | 5 | 8 | 38 | 0.1 % | 5 | 10 | 52 | 0.3 % |
+| noise | 5 | 6 | 28 | 0.1 % | 5 | 15 | 75 | 0.4 % |
+| seq | 1 | 0.3 | 0.3 | 0.0 % | 1 | 0.2 | 0.2 | 0.0 % |
+| all | 201 | | 37,837 | 100 % | 200 | | 16,707 | 100 % |
+
+## 3 Use
 
 Three commands do all the set-up and checking. `make sim` builds the
-sequencer for d_cosim and runs the system bench at the typical corner,
-printing its figures. `make layout` runs the Magic script of the core and
+sequencer for d_cosim and the core's layout, and runs the system bench at
+the typical corner in both modes, printing its figures. On a fresh clone of
+commit 72c2fcb it took 330 s of wall time on 8 cores. `make layout` runs the Magic script of the core and
 writes its cells and GDS into `build/layout/`, from which signoff extracts
 the netlist that the benches simulate. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
@@ -204,7 +248,7 @@ The project needs these tools on the path:
 | tclsh and tcllib | The model fit, the measurement, the sequencer bench and the flow script |
 | gnuplot | The datasheet's curves (`make curves`, not CI); the Debian package gnuplot-nox |
 
-## 3 Files
+## 4 Files
 
 | Path | Contents |
 |------|----------|
