@@ -219,9 +219,10 @@ reruns the model at every corner, fell from 2,649 to 1,432.
 Three commands do all the set-up and checking. `make sim` builds the
 sequencer for d_cosim and the core's layout, and runs the system bench at
 the typical corner in both modes, printing its figures. On a fresh clone of
-commit 72c2fcb it took 330 s of wall time on 8 cores. `make layout` runs the Magic script of the core and
-writes its cells and GDS into `build/layout/`, from which signoff extracts
-the netlist that the benches simulate. `make test` builds the sequencer and
+commit 72c2fcb it took 330 s of wall time on 8 cores. `make layout` runs
+the Magic script of the core and writes its cells and GDS into
+`build/layout/`, from which signoff extracts the netlist that the benches
+simulate. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
 as CI does through `.ci/run`, after `make check` has run the known-answer
 tests of the THD and settling measurement.
