@@ -482,7 +482,9 @@ circuit, not the fit, is slow to converge there. It is not changed yet.
 
 In the CI run of commit 72c2fcb the benches of citob took 16,707 CPU
 seconds against 37,837, the spec phase 2,197 s and the faults 547 s, and
-``make test`` 2,748 s of wall time on 8 cores against 6,044 to 6,510 s. No
+``make test`` 2,748 s of wall time on 8 cores against 6,044 to 6,510 s.
+The CI run of commit f3b2dd5, which changed only comments and records,
+took 3,139 s (spec 2,525 s, faults 609 s) with the same figures. No
 row moved by more than 1 % of its margin. The largest changes against the
 run of commit 847d79f, each at the row's worst corner, were 0.010 dB on
 the model's agreement (ff_cold, 1.601 to 1.591 dB, against 0.044 dB),

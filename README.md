@@ -174,8 +174,10 @@ are in the design review.
 ## 2 Sign-off time
 
 `make test` took 2,748 s of wall time on 8 cores in the clean-clone CI run
-of commit 72c2fcb, against 6,044 and 6,510 s in the CI runs of commits
-847d79f and 77032f9. Its longest single run was the system bench at
+of commit 72c2fcb, and 3,139 s in that of commit f3b2dd5, which changed
+only comments and records, against 6,044 and 6,510 s in the CI runs of
+commits 847d79f and 77032f9. The figures below are those of the run of
+72c2fcb, and the run of f3b2dd5 printed the same values.csv for citob. Its longest single run was the system bench at
 ff_cold, 561 s. The three configurations now run side by side, and the spec
 phase of `signoff/citob.toml` took 2,197 s and its faults 547 s, while
 `citob_schematic` (445 s) and `citob_core` (55 s) ran beside them. The aim
