@@ -6,7 +6,7 @@ CONFIG  := signoff/citob.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl layout picture curves sim check test sweep spectrum clean
+.PHONY: all rtl layout extracted picture curves sim check test sweep spectrum clean
 
 all: rtl
 
@@ -30,6 +30,23 @@ $(BUILD)/layout/citob_core.gds: layout/citob_core.tcl layout/rows.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
 
+# ---- Extracted core ----
+# signoff extracts the core with Magic, which writes each finger as its own
+# transistor: 601 where the schematic has 73 devices. The fingers of each
+# device become one instance with a multiplier, which makes the benches
+# three times faster (design notes, section 7.6). The citob configuration
+# simulates this netlist, and signoff matches it against the schematic
+# before every run; citob_core keeps Magic's own.
+EXTRACTED := $(BUILD)/extracted/citob_core.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/citob_core.gds scripts/merge_fingers.tcl
+	rm -rf $(dir $@)
+	$(SIGNOFF) extract signoff/citob_core.toml citob_core --to $(dir $@)magic
+	tclsh scripts/merge_fingers.tcl $(dir $@)magic/citob_core.spice > $@.part
+	mv $@.part $@
+
 # ---- Layout picture ----
 # The PNG is generated for the datasheet and committed with its script.
 PYTHON_EXE ?= python3
@@ -44,7 +61,7 @@ doc/citob_core_layout.png: doc/citob_core_layout.py $(BUILD)/layout/citob_core.g
 # configuration with their benches added. wrdata into a missing folder
 # only warns, so the folder is made fresh and gnuplot fails on a missing
 # record. The PNGs are generated and committed with their scripts.
-curves: rtl layout
+curves: rtl extracted
 	rm -rf $(BUILD)/curves
 	mkdir -p $(BUILD)/curves
 	cat $(CONFIG) benches/curves/curves.toml > $(BUILD)/curves/citob_curves.toml
@@ -52,9 +69,10 @@ curves: rtl layout
 	    --corner tt --out $(BUILD)/curves/out -j 2
 	for plot in doc/curves/*.gp; do gnuplot $$plot || exit 1; done
 
-# ---- Measurement tests ----
+# ---- Measurement and netlist tests ----
 check:
 	tclsh tests/measure_test.tcl
+	tclsh tests/merge_test.tcl
 
 # ---- Model records ----
 # Too long for CI. The model is fitted at every corner, the transistor
@@ -64,12 +82,12 @@ RECORDS := $(BUILD)/records
 # Both are remade on every call, since the fit must match the sources.
 .PHONY: $(RECORDS)/fit $(RECORDS)/thd
 
-$(RECORDS)/fit: rtl layout
+$(RECORDS)/fit: rtl extracted
 	rm -rf $@
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim $(CONFIG) model --out $@ -j 4 > $@.log 2>&1 || true
 
-$(RECORDS)/thd: layout
+$(RECORDS)/thd: extracted
 	rm -rf $@
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim $(CONFIG) thd --at vpp=1.2,1.4 --samples 0 --out $@ -j 4 > $@.log 2>&1 || true
@@ -81,7 +99,7 @@ spectrum: $(RECORDS)/fit
 	tclsh model/sweep.tcl spectrum $(RECORDS)/fit/spec/model none doc/records/spectrum.txt
 
 # ---- Simulation and sign-off ----
-sim: rtl layout
+sim: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 # Every configuration is run, so that one failure does not hide another.
@@ -90,7 +108,7 @@ sim: rtl layout
 # idle. Each writes its own log, and the logs are printed in order.
 LOGS := $(BUILD)/logs
 
-test: rtl layout check
+test: rtl layout extracted check
 	@mkdir -p $(LOGS); \
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \

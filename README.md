@@ -223,8 +223,9 @@ sequencer for d_cosim and the core's layout, and runs the system bench at
 the typical corner in both modes, printing its figures. On a fresh clone of
 commit 72c2fcb it took 330 s of wall time on 8 cores. `make layout` runs
 the Magic script of the core and writes its cells and GDS into
-`build/layout/`, from which signoff extracts the netlist that the benches
-simulate. `make test` builds the sequencer and
+`build/layout/`, and `make extracted` has signoff extract it and writes
+the netlist that the benches of `signoff/citob.toml` simulate, with the
+fingers of each device as one instance. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
 as CI does through `.ci/run`, after `make check` has run the known-answer
 tests of the THD and settling measurement.
@@ -260,9 +261,9 @@ The project needs these tools on the path:
 | `model/` | The real-number model `citob_model.sv`, its sine testbench, the fit script `fit.tcl` with its decks in `model/fit/`, and `sweep.tcl` for the amplitude sweep and long spectra |
 | `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc), with the output step that the slew bench and the model's slew fit share (slew_step.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
 | `benches/char/`, `benches/curves/` | Characterisation decks of citob_por and citob_fb, and the decks that write the datasheet's curve data, run by hand or by `make curves` |
-| `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records |
+| `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records; `merge_fingers.tcl`, which writes the extracted core's fingers as one instance a device |
 | `flow/` | The stock OpenROAD flow of citob_seq on sky130hd: script, timing session, configuration and constraints |
 | `layout/` | citob_core.tcl, the Magic script that places and wires the core, and rows.tcl, the row-placing procedures that it sources |
 | `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
-| `tests/` | `measure_test.tcl` and its records in `tests/cases/` (written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
+| `tests/` | `measure_test.tcl` and `merge_test.tcl` with their cases in `tests/cases/` (the records written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
 | `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
