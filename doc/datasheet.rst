@@ -204,7 +204,7 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - noise, extracted
    * - Input offset, sigma, untrimmed (30 samples)
      -
-     - 1.39
+     - 2.07
      -
      - mV
      - 4 max
@@ -465,7 +465,11 @@ Section 4 gives the inverting mode of the present circuit, with the
 follower's stage idle, from the clean-clone CI run of commit 77032f9, whose
 ``make test`` took 6510 s and ended SIGNOFF PASS for citob_core and
 citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
-as its one open row. The follower's figures are in the README (section 1).
+as its one open row. The offset's sigma alone is from the CI run of commit
+c3fc467, whose extracted core draws one mismatch value a device where the
+run of 77032f9 drew one a finger (1.39 mV there); over 200 samples at tt
+both netlists give 1.99 mV. The follower's figures are in the README
+(section 1).
 The curves of section 5 were committed with commit 04d8936, before the
 follower stage was added. The model curves and ``doc/records/`` come from
 ``make sweep`` and ``make spectrum`` on commit 4cbe8fc, with only README

@@ -325,10 +325,10 @@ gave 0.91 mV, and mirrors of 800 um2 each gave 0.78 mV, but both put up to
 27 pF on DL and DR, and the follower's phase margin fell to 55.6 deg at
 ff_hot. The mirrors' gm over Id can't be lowered, since a larger VSG takes
 the NMOS pair's drain headroom with IN at VDD (40 mV at ss_cold). The row
-stays open with the first sizes. On the extracted core the step's sigma is
-1.28 mV, and the follower's THD under mismatch at ss_cold meets -60 dB in
-each of its 10 samples with 0.6 dB to spare in the worst (the CI run that
-the README names).
+stays open with the first sizes. On the extracted core the step's sigma
+was 1.28 mV in the CI run of commit 77032f9 and is 1.22 mV in that of
+commit c3fc467, where the follower's THD under mismatch at ss_cold meets
+-60 dB in each of its 10 samples with 0.9 dB to spare in the worst.
 
 6.8 Leakage of the idle switches in power-down
 ----------------------------------------------
@@ -477,8 +477,8 @@ failed stepping (optran 0 0 0) saved only a fifth, and neither reltol
 bench's operating point at ff_cold also needs source stepping, so the
 circuit, not the fit, is slow to converge there. It is not changed yet.
 
-7.5 Result
-----------
+7.5 Result of the first changes
+-------------------------------
 
 In the CI run of commit 72c2fcb the benches of citob took 16,707 CPU
 seconds against 37,837, the spec phase 2,197 s and the faults 547 s, and
@@ -494,13 +494,112 @@ The offset sigma, the follower's step sigma, the phase and gain margins,
 noise and the supply rejection did not move in the printed digits, and the
 timing rows moved by 10 ps at most.
 
-The aim of 1,200 s is still missed. The six benches with the clock are
-three quarters of the CPU time that is left, and the loop fit at ss_cold
-and ff_cold (550 to 610 s each) sets the faults phase. The next steps are
-the operating point of the loop-broken circuit at the cold corners, and an
-extraction that gives each multi-finger device as one instance with nf,
-since the 601 finger instances of the core are five sixths of every
+The aim of 1,200 s was still missed. The six benches with the clock were
+three quarters of the CPU time that was left, and the loop fit at ss_cold
+and ff_cold (550 to 610 s each) set the faults phase. Both spent their
+time in the 601 finger instances of the core, five sixths of every
 iteration's devices. Magic's own merge (ext2spice merge) gives 85 devices
 but writes the fingers as a multiplier M, which the kit's mismatch model
 does not see (it divides by the instance's own mult), and it names the
 inner nets by position, where the benches probe them by name.
+
+7.6 One instance a device
+-------------------------
+
+``make extracted`` now has signoff extract the core as before and
+``scripts/merge_fingers.tcl`` write the fingers that share model, width,
+length and all four nets as one instance of one finger's size, with the
+multiplier m and the kit's mult both set to the number of fingers. The 26
+dummies, whose four terminals sit on one net, are left out. The core
+becomes 73 transistors and 6 passive devices, every parasitic capacitor
+stays, and signoff matches the netlist against the schematic before each
+run (it refuses one with a width changed, tried by hand).
+
+A first form wrote each device with nf fingers of the whole width, as the
+schematic does. At tt no row moved by 0.1 % of its margin, but at the
+other corners up to 2.1 % of a row's margin moved (model_slew at
+ss_cold 2.511 to 2.522 V/us, the model's THD agreement at ff_hot 1.528 to
+1.599 dB), since the kit scales its corner shift of the threshold and its
+drain resistance by the instance's width, and a narrow finger gets a
+larger share. With m and mult every term but the mismatch sees one
+finger, as before, and the mismatch term divides by the whole area.
+
+Each finger drew its own mismatch before, where the device now draws one
+value, so a sample of the same seed is a different circuit. Over 200
+fixed-seed samples at tt the offset's sigma is 1.9874 mV with the fingers
+and 1.9867 mV with the instances (offset bench, ``signoff sim --samples
+200``), and over 100 samples the follower's step reads 1.082 mV with the
+fingers and 1.105 mV with the instances (follow_offset).
+The rows of 30 and 10 samples drew afresh: the offset's sigma went from
+1.389 to 2.066 mV, which is within the spread of a 30-sample sigma about
+1.99 mV (13 % is one standard error), the follower's step from 1.275 to
+1.221 mV, the worst THD under mismatch from -82.37 to -82.33 dB and the
+follower's from -60.57 to -60.95 dB.
+
+The merged netlist changed the path of the operating point. The
+follower's loop bench at ff_cold no longer converged by source stepping
+at its two lowest inputs, and ngspice took the end of its 10 us transient,
+which was not settled: the crossover at 0.2 V read 2.28 against
+2.40 MHz, and follow_ugf_spread 0.136 against 0.100. A longer transient
+(100 us and 1 ms) gave 2.29 and 2.35 MHz. The loop fixture now puts
+1 TOhm from every node to ground (``.options rshunt=1e12``), and source
+stepping then finishes at every input and corner of follow_loop. The
+model's fit still falls back to the transient in 10 of its loop analyses
+at ss_cold and once in its DC fit at ff_cold, against 69 loop analyses at
+each cold corner before. The benches of THD,
+swing and settling, which fell back at the cold corners with the fingers,
+now converge directly.
+
+7.7 Result
+----------
+
+The CI run of commit c3fc467 took 646 s for ``make test`` on 8 cores: the
+spec phase of citob 550 s and its faults 83 s, beside citob_schematic
+(511 s) and citob_core. The benches of citob took 4,162 CPU seconds. Every
+row kept its limit, corners and samples, and the five planted faults (two
+of citob, one of citob_core and two of citob_schematic) were caught.
+
+The table below compares the rows of citob at the corner where each moved
+most, between a spec run with the fingers (``signoff run --only spec``
+on a clean clone of commit beb8a8d) and the CI run of commit c3fc467 with
+the loop benches of commit cd8c4e8. Each change is under 1 % of its row's
+margin. The rows of samples are given above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Fingers
+     - One instance a device
+     - Share of margin
+   * - follow_ugf_spread
+     - ff_cold
+     - 0.09962
+     - 0.10004
+     - 0.8 %
+   * - follow_gm
+     - ss_cold
+     - 15.516 dB
+     - 15.488 dB
+     - 0.5 %
+   * - pd_out_move
+     - ff_cold
+     - 0.0228 mV
+     - 0.0265 mV
+     - 0.4 %
+   * - model
+     - ss_cold
+     - 0.684 dB
+     - 0.671 dB
+     - 0.3 %
+   * - function
+     - ss_hot
+     - -0.999799
+     - -0.999811
+     - 0.1 %
+
+Every other row moved by less than 0.1 % of its margin, and at tt the
+largest change was 0.07 % (the follower's gain, 0.999923 to 0.999929). The six benches with the clock are still four fifths of the
+CPU time, and the system bench at ff_cold with UNITY high sets the
+longest run (185 s).

@@ -73,13 +73,16 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 
 ## 1 Results
 
-All figures below come from one clean-clone CI run of commit 77032f9, whose
-`make test` runs `signoff run` on each configuration in `signoff/`.
-`citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and `citob` ended
-`SIGNOFF OPEN`, whose one open item is the row follow_step that
-`signoff/pending` lists. `make test` took 6510 s of wall time on 8 cores,
-and CI ended with exit 0. Its longest bench was system at ff_cold with UNITY
-high, 1472 s from its run folder's file times.
+All figures below come from the clean-clone CI run of commit c3fc467,
+whose `make test` runs `signoff run` on each configuration in `signoff/`,
+except those of the loop benches (stb, ugf, follow_loop and the model's
+fit), which come from `signoff sim` of those benches at every corner on
+commit cd8c4e8, whose one change is the loop fixture's shunt (design notes
+section 7.6). `citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and
+`citob` ended `SIGNOFF OPEN`, whose one open item is the row follow_step
+that `signoff/pending` lists. `make test` took 646 s of wall time on 8
+cores, and CI ended with exit 0. Its longest bench was system at ff_cold
+with UNITY high, 185 s from its run folder's file times.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 `signoff/citob.toml` every bench simulates citob_core as extracted from its
@@ -97,14 +100,14 @@ The specification's rows, all in the inverting mode (UNITY low):
 | Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 85.91 uV | ss_hot | met |
 | Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.86 deg | ss_cold | met |
 | Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.89 dB | ff_hot | met |
-| Offset sigma, untrimmed | 4 mV max | extracted core | 1.389 mV | tt, sigma of 30 samples | met |
+| Offset sigma, untrimmed | 4 mV max | extracted core | 2.066 mV | tt, sigma of 30 samples | met |
 | Quiescent supply current | 400 uA max | extracted core | 201.5 uA | tt | met |
 | Power-down supply current | 1 uA max | extracted core | 0.305 uA | ff_hot | met |
 | Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
 | Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
 | Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | extracted core | -0.9998 | ff_hot | met |
-| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.601 dB | ff_cold | met |
+| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.583 dB | ff_cold | met |
 | Sequencer bench around the model, failed checks | 0 max | RTL and model | 0 | | met |
 | Sequencer reset test in Icarus, unknown outputs | 0 max | RTL | 0 | | met |
 | Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | routed sequencer | 77.87 ns | | met |
@@ -118,7 +121,7 @@ The project's rows of the inverting mode:
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.37 dB | ss_cold, sample 8 | met |
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.33 dB | ss_cold, sample 2 | met |
 | THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.94 dB | ff_hot, 1.62 V | met |
 | OUT error at and after READY | 1 mV max | extracted core | 0.001201 mV | ss_cold | met |
 | OUT move during wake | 550 mV min | extracted core | 597.4 mV | ff_hot | met |
@@ -138,9 +141,9 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
 | THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -68.21 dB | ff_hot | met |
-| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -60.57 dB | ss_cold, sample 7 | met |
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -60.95 dB | ss_cold, sample 8 | met |
 | THD at 1.4 Vpp (stretch) | none | extracted core | -68.49 dB | ff_hot | printed |
-| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.275 mV | tt, sigma of 30 samples | open, pending |
+| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.221 mV | tt, sigma of 30 samples | open, pending |
 | Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3576 mV | ff_hot | met |
 | Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 62.65 deg | ff_hot | met |
 | Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 13.95 dB | ff_hot | met |
@@ -173,55 +176,58 @@ are in the design review.
 
 ## 2 Sign-off time
 
-`make test` took 2,748 s of wall time on 8 cores in the clean-clone CI run
-of commit 72c2fcb, and 3,139 s in that of commit f3b2dd5, which changed
-only comments and records, against 6,044 and 6,510 s in the CI runs of
-commits 847d79f and 77032f9. The figures below are those of the run of
-72c2fcb, and the run of f3b2dd5 printed the same values.csv for citob. Its longest single run was the system bench at
-ff_cold, 561 s. The three configurations now run side by side, and the spec
-phase of `signoff/citob.toml` took 2,197 s and its faults 547 s, while
-`citob_schematic` (445 s) and `citob_core` (55 s) ran beside them. The aim
-of 1,200 s is not met, and `signoff/pending` lists it with its reason.
+`make test` took 646 s of wall time on 8 cores in the clean-clone CI run
+of commit c3fc467, against 2,748 and 3,139 s in those of commits 72c2fcb
+and f3b2dd5, and 6,044 and 6,510 s in those of commits 847d79f and
+77032f9. The three configurations run side by side. In the run of c3fc467
+the spec phase of `signoff/citob.toml` took 550 s and its faults 83 s,
+while `citob_schematic` (267 s of rows and 244 s of faults) and
+`citob_core` ran beside them. Its longest single run was the system bench
+at ff_cold with UNITY high, 185 s.
 
-The table below gives the cost of each bench of `signoff/citob.toml`
-before and after the changes of design notes section 7. Before is a
-clean-clone run of commit 847d79f with `signoff run -j 6` on each
-configuration in turn (spec 6,452 s, faults 1,148 s), and after is the CI
-run of commit 72c2fcb. A run's cost is the time from the first to the last
-file written in its run folder, which is its CPU time, since every ngspice
-run has one thread. The CPU seconds of the planted bias fault, which
-reruns the model at every corner, fell from 2,649 to 1,432.
+The table below gives the cost of each bench of `signoff/citob.toml` in
+three runs: a clean-clone run of commit 847d79f with `signoff run -j 6` on
+each configuration in turn (spec 6,452 s, faults 1,148 s), and the CI runs
+of commits 72c2fcb (the changes of design notes sections 7.1 to 7.3) and
+c3fc467 (the merged fingers of section 7.6). A run's cost is the time from
+the first to the last file written in its run folder, which is its CPU
+time, since every ngspice run has one thread. The runs and the rows are
+the same in all three, but for the pd bench, which made 11 runs in the
+first. The last two columns are those of c3fc467. Commit cd8c4e8 then
+added the loop fixture's shunt, after which follow_loop took 50 CPU s,
+stb 8 s, ugf 11 s and the model 248 s in a `signoff sim` of those benches.
 
-| Bench | Runs before | CPU s a run | CPU s | Share | Runs after | CPU s a run | CPU s | Share |
-|-------|-----:|-----:|-----:|-----:|-----:|-----:|-----:|-----:|
-| system | 10 | 914 | 9,142 | 24.2 % | 10 | 399 | 3,988 | 23.9 % |
-| thd | 41 | 210 | 8,597 | 22.7 % | 41 | 25 | 1,039 | 6.2 % |
-| pd | 11 | 575 | 6,323 | 16.7 % | 10 | 395 | 3,951 | 23.6 % |
-| model | 5 | 658 | 3,290 | 8.7 % | 5 | 346 | 1,729 | 10.3 % |
-| swing | 5 | 600 | 3,001 | 7.9 % | 5 | 75 | 375 | 2.2 % |
-| startup | 10 | 185 | 1,850 | 4.9 % | 10 | 161 | 1,613 | 9.7 % |
-| wake | 5 | 352 | 1,759 | 4.6 % | 5 | 306 | 1,529 | 9.2 % |
-| mode_change | 5 | 330 | 1,650 | 4.4 % | 5 | 235 | 1,173 | 7.0 % |
-| follow_offset | 35 | 25 | 880 | 2.3 % | 35 | 6 | 219 | 1.3 % |
-| settle | 5 | 68 | 338 | 0.9 % | 5 | 45 | 225 | 1.3 % |
-| follow_loop | 5 | 57 | 287 | 0.8 % | 5 | 34 | 172 | 1.0 % |
-| slew | 5 | 44 | 220 | 0.6 % | 5 | 28 | 142 | 0.8 % |
-| iq | 2 | 106 | 212 | 0.6 % | 2 | 93 | 186 | 1.1 % |
-| offset | 30 | 2 | 72 | 0.2 % | 30 | 4 | 119 | 0.7 % |
-| flow | 1 | 61 | 61 | 0.2 % | 1 | 58 | 58 | 0.3 % |
-| ugf | 5 | 9 | 45 | 0.1 % | 5 | 6 | 28 | 0.2 % |
-| psrr | 10 | 4 | 42 | 0.1 % | 10 | 3 | 32 | 0.2 % |
-| stb | 5 | 8 | 38 | 0.1 % | 5 | 10 | 52 | 0.3 % |
-| noise | 5 | 6 | 28 | 0.1 % | 5 | 15 | 75 | 0.4 % |
-| seq | 1 | 0.3 | 0.3 | 0.0 % | 1 | 0.2 | 0.2 | 0.0 % |
-| all | 201 | | 37,837 | 100 % | 200 | | 16,707 | 100 % |
+| Bench | Runs | CPU s 847d79f | CPU s 72c2fcb | CPU s c3fc467 | CPU s a run | Share |
+|-------|-----:|-----:|-----:|-----:|-----:|-----:|
+| system | 10 | 9,142 | 3,988 | 1,249 | 124.9 | 30.0 % |
+| thd | 41 | 8,597 | 1,039 | 192 | 4.7 | 4.6 % |
+| pd | 10 | 6,323 | 3,951 | 911 | 91.1 | 21.9 % |
+| model | 5 | 3,290 | 1,729 | 254 | 50.8 | 6.1 % |
+| swing | 5 | 3,001 | 375 | 79 | 15.7 | 1.9 % |
+| startup | 10 | 1,850 | 1,613 | 345 | 34.5 | 8.3 % |
+| wake | 5 | 1,759 | 1,529 | 353 | 70.6 | 8.5 % |
+| mode_change | 5 | 1,650 | 1,173 | 345 | 69 | 8.3 % |
+| follow_offset | 35 | 880 | 219 | 62 | 1.8 | 1.5 % |
+| settle | 5 | 338 | 225 | 52 | 10.3 | 1.2 % |
+| follow_loop | 5 | 287 | 172 | 77 | 15.4 | 1.9 % |
+| slew | 5 | 220 | 142 | 29 | 5.8 | 0.7 % |
+| iq | 2 | 212 | 186 | 41 | 20.3 | 1.0 % |
+| offset | 30 | 72 | 119 | 35 | 1.2 | 0.8 % |
+| flow | 1 | 61 | 58 | 94 | 93.8 | 2.3 % |
+| ugf | 5 | 45 | 28 | 8 | 1.7 | 0.2 % |
+| psrr | 10 | 42 | 32 | 10 | 1 | 0.2 % |
+| stb | 5 | 38 | 52 | 14 | 2.8 | 0.3 % |
+| noise | 5 | 28 | 75 | 13 | 2.6 | 0.3 % |
+| seq | 1 | 0.3 | 0.2 | 1 | 0.6 | 0.0 % |
+| all | 200 | 37,837 | 16,707 | 4,162 | | 100 % |
 
 ## 3 Use
 
 Three commands do all the set-up and checking. `make sim` builds the
-sequencer for d_cosim and the core's layout, and runs the system bench at
-the typical corner in both modes, printing its figures. On a fresh clone of
-commit 72c2fcb it took 330 s of wall time on 8 cores. `make layout` runs
+sequencer for d_cosim and the core's layout and extracted netlist, and runs
+the system bench at the typical corner in both modes, printing its figures.
+On a fresh clone of commit cd8c4e8 it took 103 s of wall time on 8 cores,
+against 330 s on one of commit 72c2fcb. `make layout` runs
 the Magic script of the core and writes its cells and GDS into
 `build/layout/`, and `make extracted` has signoff extract it and writes
 the netlist that the benches of `signoff/citob.toml` simulate, with the
