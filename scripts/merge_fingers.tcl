@@ -43,7 +43,6 @@ set lines [split [read $channel] \n]
 close $channel
 
 set groups [dict create]
-set order {}
 set body {}
 set dropped 0
 set fingers 0
@@ -73,7 +72,6 @@ foreach line $lines {
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name $name d $d s $s n 0 \
                 ad 0.0 as 0.0 pd 0.0 ps 0.0]
-            lappend order $key
             lappend body [list device $key]
         }
         set group [dict get $groups $key]
@@ -100,7 +98,7 @@ if {$fingers == 0} {
 # ---- Write ----
 puts "* [file rootname [file tail $path]]: Magic's extraction with the fingers"
 puts "* of each device as one instance, written by scripts/merge_fingers.tcl"
-puts "* from $fingers transistors ([llength $order] instances, $dropped shorted dummies left out)"
+puts "* from $fingers transistors ([dict size $groups] instances, $dropped shorted dummies left out)"
 foreach item $body {
     lassign $item kind what
     if {$kind eq "line"} {
