@@ -475,7 +475,8 @@ the same wait sets the length of the faults phase (1,148 s). Skipping the
 failed stepping (optran 0 0 0) saved only a fifth, and neither reltol
 1e-4 nor 1e-5 in place of 1e-6 let the direct Newton converge. The stb
 bench's operating point at ff_cold also needs source stepping, so the
-circuit, not the fit, is slow to converge there. It is not changed yet.
+circuit, not the fit, is slow to converge there. Section 7.6 gives what
+followed.
 
 7.5 Result of the first changes
 -------------------------------

@@ -234,7 +234,7 @@ the netlist that the benches of `signoff/citob.toml` simulate, with the
 fingers of each device as one instance. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
 as CI does through `.ci/run`, after `make check` has run the known-answer
-tests of the THD and settling measurement.
+tests of the THD and settling measurement and of the finger merge.
 
 Four more targets are too long for CI, and each writes what it made.
 `make sweep` fits the model at every corner and records THD from 0.1 to
