@@ -26,9 +26,9 @@ VFENB   FOL_ENB  0        {vdd}
 
 * ---- Bias and core as a unity follower ----
 * The follower's stage is off, with its inputs at VCM and OUT.
-XBIAS   VDD 0 IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN FOL_EN VSW citob_bias
+XBIAS   VDD 0 IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN citob_bias
 XDUT    VDDCORE 0 VCM OUT OUT VBP VCP VCN VBN AMP_EN AMP_ENB OUT_EN OUT_ENB
-+       VCM OUT VSW FOL_EN FOL_ENB citob_core
++       VCM OUT FOL_EN FOL_ENB citob_core
 
 * ---- Load at mid-supply ----
 RL      OUT      MID      10k

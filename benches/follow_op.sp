@@ -41,12 +41,19 @@ let iq     = @m.xdut.xcore.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
 let middle = length(iq)/2
 let iq_mid = iq[middle]
 
+* ---- Handover ----
+* The input at which one PMOS and one NMOS pair device carry equal current,
+* from mid-supply.
+let split = abs(@m.xdut.xcore.xmfp1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xcore.xmfn1.msky130_fd_pr__nfet_01v8_lvt[id])
+meas dc handover_v when split=0 cross=1
+
 let follow_gm_us     = 1e6*gm_mean
 let follow_gm_spread = vecmax(abs(gm_in/gm_mean - 1))
 let follow_iq_ua     = 1e6*iq_mid
 let follow_iq_spread = vecmax(abs(iq/iq_mid - 1))
 let core_out_shift_mv = 1000*(vecmax(v(core_out)) - vecmin(v(core_out)))
-print follow_gm_us follow_gm_spread follow_iq_ua follow_iq_spread core_out_shift_mv
+let handover_mv      = 1000*(handover_v - vdd_level/2)
+print follow_gm_us follow_gm_spread follow_iq_ua follow_iq_spread core_out_shift_mv handover_mv
 print gm_p[0] gm_n[0] gm_p[middle] gm_n[middle] gm_p[length(iq)-1] gm_n[length(iq)-1]
 .endc
 .end

@@ -28,9 +28,9 @@ XIFO    AMP_ENI UNITY  VSS VSS VDD VDD FOL_ENB  sky130_fd_sc_hd__nand2_1
 XIFI    FOL_ENB  VSS VSS VDD VDD FOL_EN    sky130_fd_sc_hd__inv_2
 
 * ---- Blocks ----
-XBIAS   VDD VSS IREF BIAS_ENI BIAS_ENB VBP VCP VCN VBN FOL_EN VSW citob_bias
+XBIAS   VDD VSS IREF BIAS_ENI BIAS_ENB VBP VCP VCN VBN citob_bias
 XCORE   VDD VSS VCM INM CORE_OUT VBP VCP VCN VBN AMP_ENI SPEC_ENB OUT_ENI OUT_ENB
-+       IN OUT VSW FOL_EN FOL_ENB citob_core
++       IN OUT FOL_EN FOL_ENB citob_core
 XFB     IN INM OUT VDD VSS OUT_ENI OUT_ENB citob_fb
 XPOR    VDD VSS PDI POR_N citob_por
 

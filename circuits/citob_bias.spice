@@ -4,7 +4,7 @@
 * Every bias line is a gate voltage. The core copies the units below:
 * NMOS nfet_01v8 w=20 l=2 and PMOS pfet_01v8 w=40 l=1 each carry 10 uA.
 
-.subckt citob_bias VDD VSS IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN FOL_EN VSW
+.subckt citob_bias VDD VSS IREF BIAS_EN BIAS_ENB VBP VCP VCN VBN
 
 * ---- Reference diode and filter ----
 * IREF is filtered into VBN so that the reference source and the diode add
@@ -29,15 +29,6 @@ XCCN    VCN   VSS              sky130_fd_pr__cap_mim_m3_1  w=20   l=20
 XMN2    VCP   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=20   l=2   nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 XMPC    VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=16   l=1   nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
 XCCP    VCP   VDD              sky130_fd_pr__cap_mim_m3_1  w=20   l=20
-
-* ---- Follower handover gate VSW ----
-* An LVT diode at a higher current density than the core's switch, so the
-* handover sits about 0.25 V below the input where the PMOS pair's tail
-* leaves saturation. VSW rests at VDD unless the follower is enabled.
-XMWD    VSW   VSW   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMWN    VSW   VBN   WS    VSS  sky130_fd_pr__nfet_01v8     w=20   l=2   nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XMWE    WS    FOL_EN VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMWU    VSW   FOL_EN VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Power-down shunts ----
 XSIREF  IREF  BIAS_ENB VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt citob_core VDD VSS INP INM OUT VBP VCP VCN VBN AMP_EN SPEC_ENB OUT_EN OUT_ENB
-+ IN SENSE VSW FOL_EN FOL_ENB
++ IN SENSE FOL_EN FOL_ENB
 
 * ---- Input stage ----
 * The pair runs in weak inversion (W/L 400) with its well on the common
@@ -15,12 +15,15 @@ XM2     FR    INP   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 a
 
 * ---- Follower input stage, PMOS pair ----
 * Same tail as the inverting pair, so every folded branch carries the same
-* current in both modes. The pair is 900 um2 a device for the offset step
-* at the handover.
+* current in both modes. At W/L 160 the pair's gm over Id at the full tail
+* lies between the NMOS pair's at the cold and the hot corners, so the
+* stage's gm differs by at most 7 % between the two ends of the 1.2 Vpp
+* swing at every corner. It is 1000 um2 a device for the offset step at
+* the handover.
 XMFTSW  TF    FOL_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMFT    CSF   VBP   TF    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
-XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=300 l=3    nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
-XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=300 l=3    nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5  nf=20 ad=60.9 as=60.9 pd=426.09 ps=426.09
+XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5  nf=20 ad=60.9 as=60.9 pd=426.09 ps=426.09
 
 * ---- Idle follower pair ----
 * Both gates swing in the inverting mode while FL and FR sit near VSS. The
@@ -34,9 +37,14 @@ XWFS    WF    FOL_ENB CSF  WF   sky130_fd_pr__pfet_01v8     w=1   l=0.5        a
 XWFU    WF    FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Current switch and NMOS tail ----
-* The switch takes the tail once CSF rises a switch VSG above VSW, and the
-* NMOS mirror hands the same current to the NMOS pair.
-XMSW    NTD   VSW   CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
+* The switch takes the tail once CSF rises a switch VSG above VCM, and the
+* NMOS mirror hands the same current to the NMOS pair. Its gate on VCM puts
+* the handover 6 to 24 mV above mid-supply at every corner, where the 1.2 Vpp
+* sine crosses it at its steepest and both half-waves see the same
+* transconductance. A gate a fixed drop below VDD put the handover 0.17 V
+* below mid-supply at ss_cold and 0.23 V above it at ff_hot. At the
+* handover the switch runs at 1.6 times a pair device's current density.
+XMSW    NTD   INP   CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=200 l=1    nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19
 XMNTD   NTD   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
 XMNT    CSN   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
 XMNTOFF NTD   FOL_ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -330,6 +330,31 @@ was 1.28 mV in the CI run of commit 77032f9 and is 1.22 mV in that of
 commit c3fc467, where the follower's THD under mismatch at ss_cold meets
 -60 dB in each of its 10 samples with 0.9 dB to spare in the worst.
 
+With the input stage of 6.11 the step's sigma is 0.994 mV on the
+schematic and 1.143 mV on the extracted core (``signoff sim`` of
+follow_offset, 30 samples at tt). Three more attempts were made on that
+stage, each with ``signoff sim --schematic`` of follow_offset at tt and its
+30 fixed-seed samples. Each is recorded with its patch in
+``doc/records/follow_step/``, which the row's out_of_reach key lists.
+
+* Mirrors at W 800 um, L 0.5 um, the same area with 0.11 V less VSG at
+  ss_cold, which would give the NMOS pair drain headroom for weak
+  inversion: 1.092 mV, since the shorter mirrors have the higher gm over
+  Id (22.5 /V against 19.8 /V at ss_cold).
+* Those mirrors and the NMOS pair at W 180 um, L 4 um, whose higher gm
+  over Id shrinks the mirrors' share: 0.912 mV, but the NMOS pair's gm is
+  then 25 to 36 % above the PMOS pair's, and the gm spread reaches 0.21.
+* Mirrors of 800 um2 each at W 800 um, L 1 um: 0.786 mV, with the
+  follower's phase margin at ff_hot down from 64.2 to 60.2 deg and the
+  mirror group 275 um longer in the core's strip.
+
+With mirrors of 40,000 um2 (W 4000 um, L 10 um), whose mismatch is
+negligible, the two pairs alone give 0.502 mV, so the mirrors carry
+0.858 mV. The 0.7 mV budget leaves them 0.488 mV, a third of their
+variance, or mirrors of about 1,250 um2 each on the schematic and more on
+the extracted core, whose step is 15 % larger. The phase margin and the
+floorplan can't carry that, so the row stays open with the first mirrors.
+
 6.8 Leakage of the idle switches in power-down
 ----------------------------------------------
 
@@ -372,6 +397,111 @@ model_slew and the model's slew limits are the slewing edge's. Both now
 run one deck, benches/slew_step.inc, so the two cannot drift apart. In the CI
 run of commit 77032f9 model_slew is 2.51 V/us at worst (ss_cold), and the
 fault gives 1.04 to 1.47 V/us at all five corners.
+
+6.11 Transconductance across the handover
+-----------------------------------------
+
+The follower's THD at 10 kHz was -68.2 dB at ff_hot, and it grows about
+6 dB an octave. In the thd run at ff_hot the error of OUT against IN has a
+fundamental of 2.7 mV, the loop's error at 10 kHz, and its residue follows
+the input stage's gm over the swing: smaller where the gm is higher. The
+stage's gm (follow_op) had three faults.
+
+* The handover sat where VSW put it, a fixed drop below VDD: 0.17 V below
+  mid-supply at ss_cold and 0.23 V above it at ff_hot, so the gm's bump
+  lay off the sine's centre and gave HD2 (-70.7 dB at ff_hot).
+* The NMOS pair's gm was 2 to 11 % above the PMOS pair's at VCM +- 0.5 V.
+* Where both pairs conduct, the gm rose by 4 to 14 % over the mean of the
+  two ends, because each pair's gm over Id falls with its current in
+  moderate inversion. At ss_hot the NMOS pair's gm over Id is 19.0 /V at
+  4 uA and 14.6 /V at 14 uA, while the PMOS pair's moves by 4 %.
+
+The current switch's gate is now on VCM, which puts the handover 6 to
+24 mV above mid-supply at the five corners (follow_op, the row
+follow_handover), and VSW and its diode are gone from citob_bias. The PMOS pair is now W 400 um, L 2.5 um (W/L 160 against
+100), which brings the ratio of the two ends to 0.94 to 1.03. Each
+variant below was run on the schematic from signoff's own run folders of
+thd (UNITY high), follow_loop and follow_op, with the variant's core in
+place. The THD is the worst of the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input stage
+     - THD, worst
+     - gm spread
+     - Phase margin, ff_hot
+   * - Before: PMOS W/L 100, VSW below VDD
+     - -69.0 dB (ff_hot)
+     - 0.128
+     - 64.8 deg
+   * - Switch on VCM
+     - -69.5 dB (ff_hot)
+     - 0.115
+     - 64.5 deg
+   * - and PMOS W 600, L 1.5 (W/L 400)
+     - -69.7 dB (ss_hot)
+     - 0.143
+     - 65.5 deg
+   * - and PMOS W 450, L 2 (W/L 225)
+     - -71.2 dB (ss_hot)
+     - 0.116
+     - 64.6 deg
+   * - and PMOS W 400, L 2.5 (W/L 160), kept
+     - -73.1 dB (ss_hot)
+     - 0.104
+     - 64.3 deg
+   * - Both pairs in weak inversion: PMOS W 1000, L 1; NMOS nfet_01v8
+       W 1000, L 1 with 12 % of each device cross-coupled; mirrors at
+       L 0.5
+     - -68.6 dB (ff_hot)
+     - 0.163
+     - not read, loop failed at ff
+
+On the extracted core the kept stage gives -72.38 dB at ss_hot and
+-79.65 dB at ss_cold (``signoff sim`` of thd), and on the schematic a gm
+spread of 0.060 (ff_cold) to 0.104 (ss_cold), where the bound is 0.15
+(follow_op).
+
+The spread of 0.05 that the plan aims at was not reached. A flat gm across
+the handover needs both pairs deep in weak inversion, where gm is
+proportional to current. There the pairs no longer track: from 85 C to
+-40 C the LVT PMOS's gm over Id rises by 1.28 to 1.31 times at W/L 4000
+to 6000 and the NMOS's by 1.42 to 1.45 times, so the ratio of the two ends
+spread from 0.98 to 1.24 over the corners (the last variant above, where
+ss_hot, the one corner with the ends equal, gave -85.4 dB). The NMOS pair in weak
+inversion also loses its drain headroom with IN at VDD at ss_cold unless
+the mirrors go to L 0.5 um, which raises the step (6.7). In moderate
+inversion both types' gm over Id rise by about 1.2 times from tt to
+ss_cold, so the ends track, and the bump stays. Smaller follower Miller
+capacitors (30 by 30 um) raised the crossover and gave 2.3 to 2.9 dB more,
+but the follower's phase margin fell to 54.3 deg at ff_hot.
+
+6.12 Power-down entered from the follower
+-----------------------------------------
+
+The pd bench started in power-down, so with UNITY high it ran the state of
+UNITY low. It now wakes the IP in its mode and raises PD once READY is
+high. Entered that way, the floating class-AB nodes keep their awake
+charge: 48 us after PD at ff_hot with UNITY low, L1 sat at 1.73 V against
+1.06 V from a reset start and L2F at 1.47 V against 0.13 V. The supply
+current hardly moves with them. Two runs of 60 us that took the same
+steps, one from awake and one from reset, read 0.310 and 0.305 uA over
+20 to 30 us and 0.299 and 0.296 uA over 45 to 60 us. The averages of
+windows of 10 to 15 us scatter by 0.06 uA, since each clock edge of the
+clock gate is resolved a little differently, and a run of 400 us read
+0.40 to 0.45 uA over every 100 us, so the figure holds to about 0.1 uA.
+The bench averages it over the sine's whole period of 100 us, and reads
+0.318 uA at ff_hot with UNITY low and 0.315 uA with UNITY high.
+
+The follower's stage draws 58.6 nA of it at ff_hot (pd_branch, schematic),
+against the 50 nA of the plan. Nearly all of it is the leakage of the two
+LVT mirror outputs XMOL and XMOR, 29 nA each, through their cascodes into
+FL and FR, and from there through the idle PMOS pair to its common-source
+clamp. Pull-ups on MOL and MOR were tried and raised it to 67.3 nA, since
+the cascodes then leak with the whole supply across them, and were
+dropped.
 
 7 Sign-off time
 ===============

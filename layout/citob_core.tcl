@@ -35,7 +35,8 @@ set lanes {
     0.8  {VSS}
     0.6  {WF MDR PG}
     0.4  {MDL VAP CFP}
-    0.4  {IN INP VCN SN0}
+    0.4  {IN VCN SN0}
+    0.4  {INP}
     0.4  {SENSE INM PR L2F RZP}
     0.8  {CSF VBN FS}
     0.4  {DR VCP NGF SPN SN2}
@@ -47,7 +48,7 @@ set lanes {
     0.8  {NTD CS AMP_EN SNP HS}
     0.4  {FL L2 RZN}
     0.4  {MOR OUT_EN}
-    0.4  {VSW FOL_EN}
+    0.4  {FOL_EN}
     0.4  {FOL_ENB}
     0.4  {VCF VAN CFNS}
     0.4  {CSN TS PL NS SP1}
@@ -75,10 +76,10 @@ set vss_rail    [expr {$rail / 2.0}]
 set cursor 4.0
 
 # PMOS pair in common centroid, the current switch beside it in its well
-fet P XMSW   sky130_fd_pr__pfet_01v8_lvt  100  1    10   NTD VSW CSF WF abut
-matched P sky130_fd_pr__pfet_01v8_lvt 3 11 WF {- XMFP1 XMFP2 XMFP2 XMFP1 -} {
-    XMFP1 {300 FL SENSE CSF WF}
-    XMFP2 {300 FR IN    CSF WF}
+fet P XMSW   sky130_fd_pr__pfet_01v8_lvt  200  1    19   NTD INP CSF WF abut
+matched P sky130_fd_pr__pfet_01v8_lvt 2.5 10.5 WF {- XMFP1 XMFP2 XMFP2 XMFP1 -} {
+    XMFP1 {400 FL SENSE CSF WF}
+    XMFP2 {400 FR IN    CSF WF}
 }
 set cursor [expr {$cursor + 1.4}]
 
@@ -267,7 +268,7 @@ rect metal3 0 [expr {$vdd_rail - $rail / 2.0}] $p_end [expr {$vdd_rail + $rail /
 rect metal3 0 [expr {$vss_rail - $rail / 2.0}] [expr {max($n_end, $p_end)}] [expr {$vss_rail + $rail / 2.0}]
 
 # ---- Tracks ----
-set signals {INP INM OUT VBP VCP VCN VBN AMP_EN SPEC_ENB OUT_EN OUT_ENB IN SENSE VSW FOL_EN FOL_ENB}
+set signals {INP INM OUT VBP VCP VCN VBN AMP_EN SPEC_ENB OUT_EN OUT_ENB IN SENSE FOL_EN FOL_ENB}
 set ports   [concat VDD VSS $signals]
 foreach {width nets} $lanes {
     set last -1e9
