@@ -147,7 +147,7 @@ Typical is tt. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
 parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from the
 named bench of ``signoff/citob.toml`` on the extracted core with the other
 blocks as schematics, with UNITY low, in the clean-clone CI run of commit
-77032f9 (section 9).
+333daaa (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -204,36 +204,36 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - noise, extracted
    * - Input offset, sigma, untrimmed (30 samples)
      -
-     - 2.07
+     - 1.90
      -
      - mV
      - 4 max
      - offset, extracted
    * - Phase margin, 50 pF
-     - 64.9
-     - 65.5
-     - 66.7
+     - 64.4
+     - 65.0
+     - 66.3
      - deg
      - 55 min
      - stb, extracted
    * - Gain margin, 50 pF
+     - 17.2
      - 17.9
      - 18.6
-     - 19.4
      - dB
      - 10 min
      - stb, extracted
    * - Loop unity-gain frequency
      - 1.65
      - 2.04
-     - 2.56
+     - 2.57
      - MHz
      -
      - ugf, extracted
    * - Closed-loop bandwidth, -3 dB
-     - 2.32
-     - 2.93
-     - 3.73
+     - 2.35
+     - 2.98
+     - 3.80
      - MHz
      -
      - ugf, extracted
@@ -245,9 +245,9 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      -
      - slew, extracted
    * - Slew rate, falling
-     - 2.34
-     - 2.95
-     - 3.44
+     - 2.35
+     - 2.96
+     - 3.45
      - V/us
      -
      - slew, extracted
@@ -259,36 +259,36 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - 2 min
      - model fit, extracted
    * - Settling to 0.1% of a 1.2 V step, 20 pF
-     - 452
+     - 437
      - 615
      - 760
      - ns
      -
      - settle, extracted
    * - Settling to 0.1% of a 1.2 V step, 50 pF
-     - 514
-     - 521
-     - 669
+     - 518
+     - 519
+     - 672
      - ns
      -
      - settle, extracted
    * - PSRR, VDD to OUT, 1 kHz
-     - 74.5
-     - 76.6
-     - 78.6
+     - 73.5
+     - 75.4
+     - 77.2
      - dB
      - 70 min
      - psrr, extracted
    * - PSRR, VDD to OUT, 100 kHz
-     - 34.8
-     - 37.1
-     - 39.6
+     - 33.8
+     - 35.9
+     - 37.9
      - dB
      -
      - psrr, extracted
    * - Supply current, bias included
      -
-     - 202
+     - 201
      -
      - uA
      - 400 max
@@ -296,7 +296,7 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
    * - Supply current in power-down, ff_hot
      -
      -
-     - 0.305
+     - 0.318
      - uA
      - 1 max
      - pd, extracted
@@ -329,17 +329,17 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - 10 max
      - startup, extracted
    * - Model THD against the transistors, 1.2 Vpp
-     - 0.20
-     - 1.49
-     - 1.60
+     - 0.19
+     - 1.50
+     - 1.57
      - dB
      - 6 max
      - model, model and extracted
 
-The worst power-down current is the transistors' 0.305 uA plus the
+The worst power-down current is the transistors' 0.318 uA plus the
 sequencer's estimated leakage. The estimate comes from the routed
 sequencer's power report on the kit's ff 100 C 1.95 V library, which is
-hotter than the specification's 85 C, so the sum of 0.85 uA is high. The
+hotter than the specification's 85 C, so the sum of 0.87 uA is high. The
 sequencer is simulated by d_cosim, which draws no current, so its leakage is
 not in the pd bench. The clipping levels are the DC transfer's extremes with
 IN driven to each rail. The settling benches at ss_cold and ff_cold find
@@ -421,6 +421,16 @@ corner (wake bench, worst at ss_hot). At tt it settles about 0.5 us after
 OUT_EN (wake curve of section 5). The bias settling times are the model
 fit's time from BIAS_EN to the last bias line entering a 1% band.
 
+A change of UNITY while awake passes a two-stage synchroniser of its own.
+READY falls on the second clock edge after it, and the count restarts at
+40, so READY rises again 30 edges after the synchronised change, 3.19 us
+after UNITY. OUT is within 1 mV of its new level 1.36 us after UNITY at
+worst, with the 1.2 V move between the two modes' levels at ss_cold
+(mode_change bench).
+A change during a wake before the count reaches 40 (OUT_EN) leaves the wake
+as it is, and one after it restarts the count at 40, which lengthens the
+wake by up to 3.0 us.
+
 7 Application notes
 ===================
 
@@ -445,7 +455,7 @@ holds 1.2 Vpp at THD below -80 dB at every corner, and 1.4 Vpp below -75 dB.
 
 The core, from the input stages to the output stage, is drawn by
 ``layout/citob_core.tcl`` from the kit's device generators in two rows that
-face one routing channel, 846.6 um by 48.2 um (40,808 um2). The follower's stage takes the left end,
+face one routing channel, 884.0 um by 48.8 um (43,141 um2). The follower's stage takes the left end,
 with both of its pairs and its mirrors in common centroid. The inverting
 input pair is a common-centroid ABBA array with dummies, and the floating
 NMOS pair and its left-branch copy form a second ABBA group. The Miller capacitors and nulling
@@ -462,14 +472,15 @@ reset and sequencer are not drawn.
 ========================
 
 Section 4 gives the inverting mode of the present circuit, with the
-follower's stage idle, from the clean-clone CI run of commit 77032f9, whose
-``make test`` took 6510 s and ended SIGNOFF PASS for citob_core and
+follower's stage idle, from the clean-clone CI run of commit 333daaa, whose
+``make test`` took 831 s and ended SIGNOFF PASS for citob_core and
 citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
-as its one open row. The offset's sigma alone is from the CI run of commit
-c3fc467, whose extracted core draws one mismatch value a device where the
-run of 77032f9 drew one a finger (1.39 mV there); over 200 samples at tt
-both netlists give 1.99 mV. The follower's figures are in the README
-(section 1).
+as its one open row. Its pd bench wakes the IP before power-down and
+averages the supply current over 100 us. The offset's sigma is 1.90 mV
+there; the extracted core draws one mismatch value a device, and the draws
+moved with the follower's devices (2.07 mV in the CI run of commit
+c3fc467, and 1.99 mV over 200 samples at tt there). The follower's figures
+are in the README (section 1).
 The curves of section 5 were committed with commit 04d8936, before the
 follower stage was added. The model curves and ``doc/records/`` come from
 ``make sweep`` and ``make spectrum`` on commit 4cbe8fc, with only README

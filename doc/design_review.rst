@@ -701,3 +701,87 @@ slew fit took the steepest point of OUT before and takes the slope between
      - 10 nA max
      - 0.09 nA (ff_hot)
      - 0.09477 nA (ff_hot)
+
+9 Review of the follower mode
+=============================
+
+The findings below come from reading the built follower's netlists,
+benches and pending list for faults at the limits and in mode changes.
+The table gives each finding with its failing case, the fix and
+the run that covers it. Figures before the fix come from the clean-clone
+CI run of commit c3fc467 or, where that run had no such case (the
+follower's THD under mismatch at ss_hot and ff_hot), from ``signoff sim``
+of thd on the extracted core of commit 95c7c83. Figures after come from
+the clean-clone CI run of commit 333daaa (extracted core, and the
+schematic where a row reads device quantities), and those of the step's
+attempts from ``signoff sim --schematic`` as their records say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and figure
+   * - H1
+     - Sign-off took about 100 minutes of wall time on 8 cores (6,044 s
+       and 6,510 s in two runs), and CI stops a run at 120 minutes
+     - Capped transient steps, KLU, device bypass in the system bench, and
+       the extracted core's fingers merged into one instance a device
+       (design notes 7)
+     - Clean-clone CI run of commit 8482416: ``make test`` in 680 s, every
+       row, corner and sample kept. The README's section 2 gives the cost
+       of each bench
+   * - H2
+     - The follower's THD at 10 kHz was -68.2 dB at ff_hot and grew 6 dB an
+       octave: the loop's error, modulated by an input-stage gm that moved
+       by up to 12.8 % over the input range. The handover sat 0.17 V below
+       mid-supply at ss_cold and 0.23 V above it at ff_hot
+     - The current switch's gate on VCM and the PMOS pair at W/L 160
+       (design notes 6.11). follow_thd bounded at -70 dB, THD printed at
+       20 kHz, the handover's place printed, and the gm spread printed
+       against its aim of 0.05
+     - follow_thd: -68.21 dB (ff_hot) before, -72.38 dB (ss_hot) after, and
+       -73.04 dB at ff_hot. follow_thd_20k: -66.25 dB at worst (ss_hot).
+       follow_gm_spread: 0.128 (ff_hot) before, 0.104 (ss_cold) after, the
+       aim of 0.05 not met (design notes 6.11). follow_handover: 6 to 24 mV
+       above mid-supply
+   * - H2
+     - The offset step at the handover had a sigma of 1.22 mV against
+       0.7 mV, and follow_thd_mismatch was judged at ss_cold alone, with a
+       reason copied from the inverting mode
+     - follow_thd_mismatch judged at ss_cold, at ss_hot where the nominal
+       THD is now worst, and at ff_hot where it was worst before, with the
+       step as its reason. Three more attempts on the step (design notes
+       6.7), listed in follow_step's out_of_reach key
+     - follow_step: 1.221 mV before, 1.143 mV after (30 samples at tt),
+       open; 0.786 mV on the schematic at best among the attempts, against
+       0.994 mV for the kept circuit. Worst of 10 samples
+       before: -60.95 dB (ss_cold, sample 8), -62.42 dB (ss_hot, sample 8),
+       -61.08 dB (ff_hot, sample 8); after: -62.74 dB (ss_cold, sample 4),
+       -62.66 dB (ss_hot, sample 4), -65.01 dB (ff_hot, sample 10)
+   * - H3
+     - mode_change moved OUT by 0.6 V, while the two modes' levels differ
+       by up to 1.2 V
+     - mode_change runs with IN at VCM + 0.3 V and VCM + 0.6 V, both
+       directions, at every corner; the counts are unchanged
+     - mode_ready_time: 3.192 us at worst, mode_ready_error 0.075 mV at
+       worst (ss_hot, 1.2 V move); OUT is within 1 mV of its new level
+       1.355 us after the change at worst (ss_cold, 1.2 V move)
+   * - H4
+     - Power-down with UNITY high ran the state of UNITY low, since the pd
+       bench started in power-down
+     - pd wakes the IP in its mode and raises PD after READY. pd_branch
+       prints the follower stage's share of the power-down current
+     - ipd_follower: 0.315 uA, ipd 0.318 uA (ff_hot), averaged over 100 us
+       (design notes 6.12). pd_out_move_follower 0.056 mV. The follower's
+       share is 58.6 nA at ff_hot, above the 50 nA of the plan: the LVT
+       mirror outputs leak through their cascodes (design notes 6.12)
+   * - H5
+     - The core is one strip of two rows, 846.6 um by 48.2 um before and
+       884.0 um by 48.8 um (43,141 um2) with the larger PMOS pair
+       and switch and a lane of its own for VCM
+     - Open: the compact floorplan is the next step
+     - citob_core in the CI run of commit 333daaa: DRC clean in both
+       decks, LVS matched (79 devices, 17 ports), the layout fault caught

@@ -21,9 +21,10 @@ module citob_seq (
     localparam logic [6:0] READY_COUNT = 7'd70;
 
     // ---- Mode change ----
-    // READY rises MODE_COUNT edges after unity_sync changes. OUT then takes
-    // up to 2.25 us (ss_hot) to come within 1 mV of its new level, so 30
-    // edges leave 0.75 us. MODE_RESTART must stay at or above OUT_COUNT, so
+    // READY rises MODE_COUNT edges after unity_sync changes, 3.19 us after
+    // UNITY. OUT comes within 1 mV of its new level at most 1.36 us after
+    // UNITY (ss_cold, the 1.2 V move between the modes' levels), so 30
+    // edges leave 1.8 us. MODE_RESTART must stay at or above OUT_COUNT, so
     // that the enables stay up through the change.
     localparam logic [6:0] MODE_COUNT   = 7'd30;
     localparam logic [6:0] MODE_RESTART = READY_COUNT - MODE_COUNT;

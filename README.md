@@ -15,14 +15,15 @@ quiescent current in a translinear loop with two diode stacks.
 
 The follower has its own complementary input pair (pfet_01v8_lvt and
 nfet_01v8_lvt), with gates on IN and on the pad node OUT. A current switch
-hands the tail from the PMOS pair to the NMOS pair near mid-supply, and two
+with its gate on VCM hands the tail from the PMOS pair to the NMOS pair at
+mid-supply, where the sine crosses it at its steepest, and two
 wide-swing cascoded PMOS mirrors fold the NMOS pair's currents into the same
 folding nodes, so every branch keeps its current at any split. UNITY selects
 which stage has its tail and switches in a second pair of Miller capacitors
 for the feedback factor of 1. No switch stands in a signal path.
 
 The core is drawn by one Magic script from the kit's device generators, in
-two device rows that face one routing channel, 846.6 um by 48.2 um (40,808 um2) in all. The follower's
+two device rows that face one routing channel, 884.0 um by 48.8 um (43,141 um2) in all. The follower's
 stage takes the left end. Its PMOS pair is an ABBA array with dummies and
 shares one well with the current switch beside it, its NMOS pair is a second
 ABBA array, and the two PMOS mirrors sit side by side in one common-centroid
@@ -48,7 +49,7 @@ nulling resistors close the rows beside the output pair.
                   both into one NMOS folded cascode, class-AB pair,
                   CS output, Miller Cc + Rz
 
-   IREF  ---> citob_bias  (VBP VCP VCN VBN, VSW)
+   IREF  ---> citob_bias  (VBP VCP VCN VBN)
                  ^ BIAS_EN      ^ AMP_EN    ^ OUT_EN
                  |              |           |
    CLK   ---> citob_seq (SystemVerilog) -----------------> READY
@@ -73,16 +74,13 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 
 ## 1 Results
 
-All figures below come from the clean-clone CI run of commit c3fc467,
-whose `make test` runs `signoff run` on each configuration in `signoff/`,
-except those of the loop benches (stb, ugf, follow_loop and the model's
-fit), which come from `signoff sim` of those benches at every corner on
-commit cd8c4e8, whose one change is the loop fixture's shunt (design notes
-section 7.6). `citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and
-`citob` ended `SIGNOFF OPEN`, whose one open item is the row follow_step
-that `signoff/pending` lists. `make test` took 646 s of wall time on 8
+All figures below come from the clean-clone CI run of commit 333daaa,
+whose `make test` runs `signoff run` on each configuration in `signoff/`.
+`citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and `citob` ended
+`SIGNOFF OPEN`, whose one open item is the row follow_step that
+`signoff/pending` lists. `make test` took 831 s of wall time on 8
 cores, and CI ended with exit 0. Its longest bench was system at ff_cold
-with UNITY high, 185 s from its run folder's file times.
+with UNITY high, 209 s from its run folder's file times.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 `signoff/citob.toml` every bench simulates citob_core as extracted from its
@@ -97,17 +95,17 @@ The specification's rows, all in the inverting mode (UNITY low):
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
 | THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -83.59 dB | ss_cold | met |
-| Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 85.91 uV | ss_hot | met |
-| Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.86 deg | ss_cold | met |
-| Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.89 dB | ff_hot | met |
-| Offset sigma, untrimmed | 4 mV max | extracted core | 2.066 mV | tt, sigma of 30 samples | met |
+| Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 85.94 uV | ss_hot | met |
+| Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.42 deg | ff_cold | met |
+| Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.23 dB | ff_hot | met |
+| Offset sigma, untrimmed | 4 mV max | extracted core | 1.902 mV | tt, sigma of 30 samples | met |
 | Quiescent supply current | 400 uA max | extracted core | 201.5 uA | tt | met |
-| Power-down supply current | 1 uA max | extracted core | 0.305 uA | ff_hot | met |
+| Power-down supply current | 1 uA max | extracted core | 0.318 uA | ff_hot | met |
 | Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
 | Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
 | Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | extracted core | -0.9998 | ff_hot | met |
-| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.583 dB | ff_cold | met |
+| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.566 dB | ff_cold | met |
 | Sequencer bench around the model, failed checks | 0 max | RTL and model | 0 | | met |
 | Sequencer reset test in Icarus, unknown outputs | 0 max | RTL | 0 | | met |
 | Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | routed sequencer | 77.87 ns | | met |
@@ -115,23 +113,23 @@ The specification's rows, all in the inverting mode (UNITY low):
 | Stock flow, routing and DRC violations | 0 max | routed sequencer | 0 | | met |
 | THD at 1.2 Vpp, typical (stretch) | -72 dB max | extracted core | -95.86 dB | tt | met |
 | THD at 1.4 Vpp (stretch) | -60 dB max | extracted core | -75.43 dB | ss_hot | met |
-| Core area (reported) | none | layout | 40,808 um2 |  | printed |
+| Core area (reported) | none | layout | 43,141 um2 |  | printed |
 
 The project's rows of the inverting mode:
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.33 dB | ss_cold, sample 2 | met |
-| THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.94 dB | ff_hot, 1.62 V | met |
-| OUT error at and after READY | 1 mV max | extracted core | 0.001201 mV | ss_cold | met |
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.61 dB | ss_cold, sample 8 | met |
+| THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.96 dB | ff_hot, 1.62 V | met |
+| OUT error at and after READY | 1 mV max | extracted core | 0.002384 mV | ss_hot | met |
 | OUT move during wake | 550 mV min | extracted core | 597.4 mV | ff_hot | met |
 | Sequencer outputs high under reset | 0 max | RTL | 0 | | met |
-| Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.511 V/us | ss_cold | met |
-| Supply rejection at 1 kHz | 70 dB min | extracted core | 74.46 dB | ss_hot | met |
+| Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.514 V/us | ss_cold | met |
+| Supply rejection at 1 kHz | 70 dB min | extracted core | 73.52 dB | ss_hot | met |
 | Sequencer leakage, PD high, Liberty (reported) | none | routed sequencer | 0.5486 uA | ff, 100 C, 1.95 V | printed |
 | Headroom, least VDS - VDSAT | 0 mV min | schematic | 43.49 mV | ss_cold | met |
 | Headroom, fast and hot at 1.62 V | 0 mV min | schematic | 42.13 mV | ff_hot, 1.62 V | met |
-| Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.07371 | tt, sigma/mean of 30 samples | met |
+| Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.05373 | tt, sigma/mean of 30 samples | met |
 | Noise of the folding sinks | 95 uV max | schematic | 71.8 uV | ss_hot | met |
 | Floating branch current in power-down | 10 nA max | schematic | 0.09477 nA | ff_hot | met |
 | Core supply current, unity follower, bias from citob_bias | 40 to 300 uA | extracted core | 131.5 to 206.0 uA | ss_cold, ff_hot | met |
@@ -140,28 +138,33 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -68.21 dB | ff_hot | met |
-| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -60.95 dB | ss_cold, sample 8 | met |
-| THD at 1.4 Vpp (stretch) | none | extracted core | -68.49 dB | ff_hot | printed |
-| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.221 mV | tt, sigma of 30 samples | open, pending |
-| Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3576 mV | ff_hot | met |
-| Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 62.65 deg | ff_hot | met |
-| Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 13.95 dB | ff_hot | met |
-| Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.1039 | ss_cold | met |
-| Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1279 | ff_hot | met |
-| Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.07572 | ss_cold | met |
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -70 dB max | extracted core | -72.38 dB | ss_hot | met |
+| THD at 20 kHz (stretch) | none | extracted core | -66.25 dB | ss_hot | printed |
+| THD under mismatch, 1.2 Vpp, 10 samples at ss_cold, ss_hot and ff_hot | -60 dB max | extracted core | -62.66 dB | ss_hot, sample 4 | met |
+| THD at 1.4 Vpp (stretch) | none | extracted core | -71.31 dB | ss_hot | printed |
+| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.143 mV | tt, sigma of 30 samples | open, pending |
+| Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3522 mV | ff_hot | met |
+| Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 61.76 deg | ff_hot | met |
+| Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 13.96 dB | ff_hot | met |
+| Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.08047 | ss_cold | met |
+| Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1041 | ss_cold | met |
+| Input-stage gm spread against its aim of 0.05 (stretch) | none | schematic | 0.1041 | ss_cold | printed, aim not met |
+| Handover, from mid-supply (stretch) | none | schematic | 6.4 to 23.8 mV | ff_cold, ss_hot | printed |
+| Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.08197 | ff_cold | met |
 | Signed gain, sequencer in d_cosim | 0.99 to 1.01 | extracted core | 0.9997 | ff_hot | met |
-| Quiescent supply current | 400 uA max | extracted core | 233.6 uA | tt | met |
-| Power-down supply current | 1 uA max | extracted core | 0.305 uA | ff_hot | met |
-| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.066 mV | ff_hot, UNITY low | met |
-| Supply rejection at 1 kHz (stretch) | none | extracted core | 71.07 dB | ss_hot | printed |
+| Quiescent supply current | 400 uA max | extracted core | 227.0 uA | tt | met |
+| Power-down supply current, entered from the awake follower | 1 uA max | extracted core | 0.315 uA | ff_hot | met |
+| Follower stage's share of the power-down current (stretch) | none | schematic | 58.6 nA | ff_hot | printed |
+| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.0999 mV | ff_hot, UNITY low | met |
+| Supply rejection at 1 kHz (stretch) | none | extracted core | 71.54 dB | ss_hot | printed |
 | UNITY change to READY low, clock edges | 2 max | extracted core | 2 cycles | every corner | met |
-| OUT error at and after READY, mode change | 1 mV max | extracted core | 0.05533 mV | ss_hot | met |
+| OUT error at and after READY, mode change, 0.6 V and 1.2 V moves | 1 mV max | extracted core | 0.07536 mV | ss_hot, 1.2 V move | met |
 | UNITY change to READY high | 10 us max | extracted core | 3.192 us | ss_cold | met |
-| OUT move between the modes' levels | 500 mV min | extracted core | 599 mV | ff_hot | met |
+| OUT move between the modes' levels | 500 mV min | extracted core | 599 and 1198 mV | ff_hot | met |
 
 One row is open: the follower's offset step between the pairs, after three
-recorded attempts (design notes 6.7). `signoff/pending` lists it with its
+recorded attempts on the present input stage (design notes 6.7, records in
+`doc/records/follow_step/`). `signoff/pending` lists it with its
 best figure and reason, and CI prints that list.
 
 The datasheet rows of `signoff/citob.toml` (PSRR at 100 kHz, slew rate,
@@ -170,56 +173,60 @@ stretch rows with no bound, printed at every corner. Five planted faults,
 three in circuits, one in the layout and one in the logic, are each caught by their
 row, as the design review lists. `signoff/citob_core.toml` also finds no DRC
 error in the kit's KLayout deck or in Magic's rules, and an LVS match of 79
-devices and 18 ports. The core is 846.6 um by 48.2 um (40,808 um2). The
+devices and 17 ports. The core is 884.0 um by 48.8 um (43,141 um2). The
 crossings of process, supply, temperature and passives, with their figures,
 are in the design review.
 
 ## 2 Sign-off time
 
-`make test` took 646 s of wall time on 8 cores in the clean-clone CI run
-of commit c3fc467, against 2,748 and 3,139 s in those of commits 72c2fcb
-and f3b2dd5, and 6,044 and 6,510 s in those of commits 847d79f and
-77032f9. The three configurations run side by side. In the run of c3fc467
-the spec phase of `signoff/citob.toml` took 550 s and its faults 83 s,
-while `citob_schematic` (267 s of rows and 244 s of faults) and
-`citob_core` ran beside them. Its longest single run was the system bench
-at ff_cold with UNITY high, 185 s.
+`make test` took 831 s of wall time on 8 cores in the clean-clone CI run
+of commit 333daaa, against 646 s in that of commit c3fc467, 2,748 and
+3,139 s in those of commits 72c2fcb and f3b2dd5, and 6,044 and 6,510 s in
+those of commits 847d79f and 77032f9. The three configurations run side by
+side. In the run of 333daaa the spec phase of `signoff/citob.toml` took
+725 s and its faults 88 s, while `citob_schematic` (315 s of rows and
+295 s of faults) and `citob_core` ran beside them. Its longest single run
+was the system bench at ff_cold with UNITY high, 209 s.
 
 The table below gives the cost of each bench of `signoff/citob.toml` in
-three runs: a clean-clone run of commit 847d79f with `signoff run -j 6` on
+four runs: a clean-clone run of commit 847d79f with `signoff run -j 6` on
 each configuration in turn (spec 6,452 s, faults 1,148 s), and the CI runs
-of commits 72c2fcb (the changes of design notes sections 7.1 to 7.3) and
-c3fc467 (the merged fingers of section 7.6). A run's cost is the time from
-the first to the last file written in its run folder, which is its CPU
-time, since every ngspice run has one thread. The runs and the rows are
-the same in all three, but for the pd bench, which made 11 runs in the
-first. The last two columns are those of c3fc467. Commit cd8c4e8 then
-added the loop fixture's shunt, after which follow_loop took 50 CPU s,
-stb 8 s, ugf 11 s and the model 248 s in a `signoff sim` of those benches.
+of commits 72c2fcb (the changes of design notes sections 7.1 to 7.3),
+c3fc467 (the merged fingers of section 7.6) and 333daaa (the follower's
+rows of design notes 6.11 and 6.12). A run's cost is the time from the
+first to the last file written in its run folder, which is its CPU time,
+since every ngspice run has one thread. The first three runs have the same
+runs and rows, but for the pd bench, which made 11 runs in the first. The
+run of 333daaa adds 25 thd runs (the follower at 20 kHz, and its mismatch
+samples at ss_hot and ff_hot) and 5 mode_change runs (the 1.2 V move), and
+its pd runs wake the IP before power-down. The Runs column and the last
+two columns are those of 333daaa, whose CPU times also carry the load of
+the other two configurations running beside it: system made the same runs
+as in c3fc467 and cost 14 % more.
 
-| Bench | Runs | CPU s 847d79f | CPU s 72c2fcb | CPU s c3fc467 | CPU s a run | Share |
-|-------|-----:|-----:|-----:|-----:|-----:|-----:|
-| system | 10 | 9,142 | 3,988 | 1,249 | 124.9 | 30.0 % |
-| thd | 41 | 8,597 | 1,039 | 192 | 4.7 | 4.6 % |
-| pd | 10 | 6,323 | 3,951 | 911 | 91.1 | 21.9 % |
-| model | 5 | 3,290 | 1,729 | 254 | 50.8 | 6.1 % |
-| swing | 5 | 3,001 | 375 | 79 | 15.7 | 1.9 % |
-| startup | 10 | 1,850 | 1,613 | 345 | 34.5 | 8.3 % |
-| wake | 5 | 1,759 | 1,529 | 353 | 70.6 | 8.5 % |
-| mode_change | 5 | 1,650 | 1,173 | 345 | 69 | 8.3 % |
-| follow_offset | 35 | 880 | 219 | 62 | 1.8 | 1.5 % |
-| settle | 5 | 338 | 225 | 52 | 10.3 | 1.2 % |
-| follow_loop | 5 | 287 | 172 | 77 | 15.4 | 1.9 % |
-| slew | 5 | 220 | 142 | 29 | 5.8 | 0.7 % |
-| iq | 2 | 212 | 186 | 41 | 20.3 | 1.0 % |
-| offset | 30 | 72 | 119 | 35 | 1.2 | 0.8 % |
-| flow | 1 | 61 | 58 | 94 | 93.8 | 2.3 % |
-| ugf | 5 | 45 | 28 | 8 | 1.7 | 0.2 % |
-| psrr | 10 | 42 | 32 | 10 | 1 | 0.2 % |
-| stb | 5 | 38 | 52 | 14 | 2.8 | 0.3 % |
-| noise | 5 | 28 | 75 | 13 | 2.6 | 0.3 % |
-| seq | 1 | 0.3 | 0.2 | 1 | 0.6 | 0.0 % |
-| all | 200 | 37,837 | 16,707 | 4,162 | | 100 % |
+| Bench | Runs | CPU s 847d79f | CPU s 72c2fcb | CPU s c3fc467 | CPU s 333daaa | CPU s a run | Share |
+|-------|-----:|-----:|-----:|-----:|-----:|-----:|-----:|
+| system | 10 | 9,142 | 3,988 | 1,249 | 1,422 | 142.2 | 26.3 % |
+| thd | 66 | 8,597 | 1,039 | 192 | 376 | 5.7 | 6.9 % |
+| pd | 10 | 6,323 | 3,951 | 911 | 1,236 | 123.6 | 22.8 % |
+| model | 5 | 3,290 | 1,729 | 254 | 258 | 51.6 | 4.8 % |
+| swing | 5 | 3,001 | 375 | 79 | 78 | 15.5 | 1.4 % |
+| startup | 10 | 1,850 | 1,613 | 345 | 380 | 38.0 | 7.0 % |
+| wake | 5 | 1,759 | 1,529 | 353 | 408 | 81.7 | 7.5 % |
+| mode_change | 10 | 1,650 | 1,173 | 345 | 752 | 75.2 | 13.9 % |
+| follow_offset | 35 | 880 | 219 | 62 | 104 | 3.0 | 1.9 % |
+| settle | 5 | 338 | 225 | 52 | 54 | 10.9 | 1.0 % |
+| follow_loop | 5 | 287 | 172 | 77 | 70 | 13.9 | 1.3 % |
+| slew | 5 | 220 | 142 | 29 | 31 | 6.2 | 0.6 % |
+| iq | 2 | 212 | 186 | 41 | 46 | 23.2 | 0.9 % |
+| offset | 30 | 72 | 119 | 35 | 36 | 1.2 | 0.7 % |
+| flow | 1 | 61 | 58 | 94 | 112 | 112.1 | 2.1 % |
+| ugf | 5 | 45 | 28 | 8 | 7.6 | 1.5 | 0.1 % |
+| psrr | 10 | 42 | 32 | 10 | 9.0 | 0.9 | 0.2 % |
+| stb | 5 | 38 | 52 | 14 | 16 | 3.1 | 0.3 % |
+| noise | 5 | 28 | 75 | 13 | 15 | 3.1 | 0.3 % |
+| seq | 1 | 0.3 | 0.2 | 1 | 0.6 | 0.6 | 0.0 % |
+| all | 230 | 37,837 | 16,707 | 4,162 | 5,413 | | 100 % |
 
 ## 3 Use
 
@@ -272,4 +279,4 @@ The project needs these tools on the path:
 | `layout/` | citob_core.tcl, the Magic script that places and wires the core, and rows.tcl, the row-placing procedures that it sources |
 | `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
 | `tests/` | `measure_test.tcl` and `merge_test.tcl` with their cases in `tests/cases/` (the records written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
-| `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
+| `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/` and the three recorded attempts on follow_step in `doc/records/follow_step/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
