@@ -15,11 +15,10 @@ XM2     FR    INP   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 a
 
 * ---- Follower input stage, PMOS pair ----
 * Same tail as the inverting pair, so every folded branch carries the same
-* current in both modes. At W/L 160 the pair's gm over Id at the full tail
-* lies between the NMOS pair's at the cold and the hot corners, so the
-* stage's gm differs by at most 7 % between the two ends of the 1.2 Vpp
-* swing at every corner. It is 1000 um2 a device for the offset step at
-* the handover.
+* current in both modes. At W/L 160 its gm at VCM - 0.5 V lies within
+* 6.4 % of the NMOS pair's at VCM + 0.5 V at every corner, where W/L 100
+* left the NMOS pair up to 12 % stronger and W/L 225 up to 11 % weaker
+* (follow_op). It is 1000 um2 a device for the offset step at the handover.
 XMFTSW  TF    FOL_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMFT    CSF   VBP   TF    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5  nf=20 ad=60.9 as=60.9 pd=426.09 ps=426.09

@@ -413,13 +413,15 @@ stage's gm (follow_op) had three faults.
 * The NMOS pair's gm was 2 to 11 % above the PMOS pair's at VCM +- 0.5 V.
 * Where both pairs conduct, the gm rose by 4 to 14 % over the mean of the
   two ends, because each pair's gm over Id falls with its current in
-  moderate inversion. At ss_hot the NMOS pair's gm over Id is 19.0 /V at
-  4 uA and 14.6 /V at 14 uA, while the PMOS pair's moves by 4 %.
+  moderate inversion. At ss_hot, with the kept sizes below, the NMOS
+  pair's gm over Id is 19.0 /V at 4 uA and 14.5 /V at 14 uA, while the
+  PMOS pair's moves by 4 %.
 
 The current switch's gate is now on VCM, which puts the handover 6 to
 24 mV above mid-supply at the five corners (follow_op, the row
-follow_handover), and VSW and its diode are gone from citob_bias. The PMOS pair is now W 400 um, L 2.5 um (W/L 160 against
-100), which brings the ratio of the two ends to 0.94 to 1.03. Each
+follow_handover), and VSW and its diode are gone from citob_bias. The
+PMOS pair is now W 400 um, L 2.5 um (W/L 160 against 100), which brings
+the ratio of the two ends to 0.94 to 1.03. Each
 variant below was run on the schematic from signoff's own run folders of
 thd (UNITY high), follow_loop and follow_op, with the variant's core in
 place. The THD is the worst of the five corners.
