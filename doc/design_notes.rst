@@ -488,12 +488,13 @@ UNITY low. It now wakes the IP in its mode and raises PD once READY is
 high. Entered that way, the floating class-AB nodes keep their awake
 charge: 48 us after PD at ff_hot with UNITY low, L1 sat at 1.73 V against
 1.06 V from a reset start and L2F at 1.47 V against 0.13 V. The supply
-current hardly moves with them. Two runs of 60 us that took the same
+current hardly moves with them. Two runs of 60 us with nearly the same
 steps, one from awake and one from reset, read 0.310 and 0.305 uA over
-20 to 30 us and 0.299 and 0.296 uA over 45 to 60 us. The averages of
-windows of 10 to 15 us scatter by 0.06 uA, since each clock edge of the
-clock gate is resolved a little differently, and a run of 400 us read
-0.40 to 0.45 uA over every 100 us, so the figure holds to about 0.1 uA.
+20 to 30 us and 0.299 and 0.296 uA over 45 to 60 us. Within one run the
+averages of windows of 10 to 15 us scatter by 0.06 uA, and the same deck
+run for 400 us read 0.40 to 0.45 uA over every 100 us. The clock gate's
+switching is part of this current (7.2), and how finely its edges are
+resolved moves it, so the figure holds to about 0.1 uA.
 The bench averages it over the sine's whole period of 100 us, and reads
 0.318 uA at ff_hot with UNITY low and 0.315 uA with UNITY high.
 
