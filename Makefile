@@ -6,16 +6,26 @@ CONFIG  := signoff/citob.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl layout extracted picture curves sim check test sweep spectrum clean
+.PHONY: all rtl layout extracted picture curves crossings sim check test sweep spectrum clean
 
 all: rtl
 
-# ---- Sequencer for d_cosim ----
-rtl: $(BUILD)/rtl/citob_seq.vvp
+# ---- Sequencer for d_cosim and as kit cells ----
+# The pd bench simulates the sequencer as sky130_fd_sc_hd cells, so that
+# the power-down current counts its leakage. Yosys maps the RTL and
+# OpenROAD writes the gate netlist as SPICE with its supply pins.
+rtl: $(BUILD)/rtl/citob_seq.vvp $(BUILD)/rtl/citob_seq.spice
 
 $(BUILD)/rtl/citob_seq.vvp: rtl/citob_seq.sv rtl/citob_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/citob_seq.spice: rtl/citob_seq.sv scripts/seq_synth.tcl scripts/seq_netlist.tcl
+	mkdir -p $(dir $@)
+	yosys -q -l $(BUILD)/rtl/synth.log -c scripts/seq_synth.tcl
+	openroad -no_init -no_splash -exit scripts/seq_netlist.tcl > $(BUILD)/rtl/netlist.log 2>&1 \
+	    || { cat $(BUILD)/rtl/netlist.log; exit 1; }
+	@test -s $@
 
 # ---- Core layout ----
 # Magic writes the generated devices as subcells beside the top cell, so the
@@ -68,6 +78,47 @@ curves: rtl extracted
 	$(SIGNOFF) sim $(BUILD)/curves/citob_curves.toml loop_gain noise_density wake_trace \
 	    --corner tt --out $(BUILD)/curves/out -j 2
 	for plot in doc/curves/*.gp; do gnuplot $$plot || exit 1; done
+
+# ---- Follower crossings ----
+# The follower's shortest benches run once at the skewed crossings of
+# process, supply and temperature. Those corners gate nothing, so they are
+# appended to copies of the configurations, as the curve benches are.
+# signoff sim exits 1 on a missed row, which the record keeps, so the
+# target fails only on a run that gave no value or a log that stops early.
+# With --at unity=1 the inverting rows of thd print the follower's THD too.
+CROSSINGS        := $(BUILD)/crossings
+CROSSING_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_RECORD  := doc/records/crossings.txt
+
+crossings: extracted
+	mkdir -p $(CROSSINGS)
+	cat signoff/citob_schematic.toml benches/crossings/crossings.toml > $(CROSSINGS)/citob_schematic.toml
+	cat $(CONFIG) benches/crossings/crossings.toml > $(CROSSINGS)/citob.toml
+	@commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD || commit="$$commit with uncommitted changes"; \
+	schematic="$(SIGNOFF) sim $(CROSSINGS)/citob_schematic.toml follow_op --corner $(CROSSING_CORNERS) --samples 0 --out $(CROSSINGS)/schematic -j 2"; \
+	extracted="$(SIGNOFF) sim $(CROSSINGS)/citob.toml follow_loop thd --corner $(CROSSING_CORNERS) --at unity=1 --samples 0 --out $(CROSSINGS)/extracted -j 2"; \
+	echo "$$schematic"; $$schematic > $(CROSSINGS)/schematic.log 2>&1; \
+	echo "$$extracted"; $$extracted > $(CROSSINGS)/extracted.log 2>&1; \
+	{ echo "# crossings record of the CITOB follower"; \
+	  echo "# made by: make crossings, commit $$commit"; \
+	  echo "# corners: benches/crossings/crossings.toml, sf and fs at 1.62 V, -40 C and 85 C, passives typical"; \
+	  echo "# the inverting rows of thd (thd, thd_typ, thd_1v4, thd_ff_low) print the follower's THD, since --at unity=1 reaches every row"; \
+	  echo "#"; \
+	  echo "# follow_op on the schematic:"; \
+	  echo "#   $$schematic"; \
+	  cat $(CROSSINGS)/schematic.log; \
+	  echo "#"; \
+	  echo "# follow_loop and thd on the extracted core, UNITY high; signoff's rows say \"on the schematic\" because the other blocks are SPICE"; \
+	  echo "#   $$extracted"; \
+	  cat $(CROSSINGS)/extracted.log; \
+	} > $(CROSSING_RECORD).part
+	mv $(CROSSING_RECORD).part $(CROSSING_RECORD)
+	@for log in $(CROSSINGS)/schematic.log $(CROSSINGS)/extracted.log; do \
+	    if grep -q 'not measured' $$log || ! tail -n 1 $$log | grep -q '^Not a sign-off'; then \
+	        echo "crossings: a run failed, see $$log"; exit 1; \
+	    fi; \
+	done
 
 # ---- Measurement and netlist tests ----
 check:

@@ -55,5 +55,43 @@ let core_out_shift_mv = 1000*(vecmax(v(core_out)) - vecmin(v(core_out)))
 let handover_mv      = 1000*(handover_v - vdd_level/2)
 print follow_gm_us follow_gm_spread follow_iq_ua follow_iq_spread core_out_shift_mv handover_mv
 print gm_p[0] gm_n[0] gm_p[middle] gm_n[middle] gm_p[length(iq)-1] gm_n[length(iq)-1]
+
+* ---- Input range of the transconductance ----
+* The contiguous inputs about mid-supply where gm_in stays within 15 % of
+* its mean, each end interpolated between the last point inside and the
+* first outside. An end that reaches a rail reads as the rail.
+let gm_band      = 0.15
+let input        = v(in)
+let deviation    = abs(gm_in/gm_mean - 1)
+let last         = length(deviation) - 1
+let middle_index = floor(length(deviation)/2)
+
+let low_index = middle_index
+while low_index > 0
+  if deviation[low_index - 1] > gm_band
+    break
+  end
+  let low_index = low_index - 1
+end
+
+let high_index = middle_index
+while high_index < last
+  if deviation[high_index + 1] > gm_band
+    break
+  end
+  let high_index = high_index + 1
+end
+
+let follow_gm_low_v  = input[low_index]
+let follow_gm_high_v = input[high_index]
+if low_index > 0 and deviation[low_index] <= gm_band
+  let outside = low_index - 1
+  let follow_gm_low_v = input[outside] + (input[low_index] - input[outside])*(deviation[outside] - gm_band)/(deviation[outside] - deviation[low_index])
+end
+if high_index < last and deviation[high_index] <= gm_band
+  let outside = high_index + 1
+  let follow_gm_high_v = input[outside] + (input[high_index] - input[outside])*(deviation[outside] - gm_band)/(deviation[outside] - deviation[high_index])
+end
+print follow_gm_low_v follow_gm_high_v
 .endc
 .end

@@ -4,6 +4,7 @@ CITOB mode change while awake, READY and settling
 * ----------------------------------------------------------------------------
 
 .include "../circuits/citob.spice"
+.include "../circuits/citob_seq_cosim.spice"
 .include "../circuits/citob_analog.spice"
 
 * ---- Mode changes ----

@@ -4,6 +4,7 @@ CITOB start-up from zero supply
 * ----------------------------------------------------------------------------
 
 .include "../circuits/citob.spice"
+.include "../circuits/citob_seq_cosim.spice"
 .include "../circuits/citob_analog.spice"
 
 * ---- Conditions ----

@@ -4,6 +4,7 @@ CITOB whole circuit woken by the sequencer, gain at 10 kHz
 * ----------------------------------------------------------------------------
 
 .include "../circuits/citob.spice"
+.include "../circuits/citob_seq_cosim.spice"
 .include "../circuits/citob_analog.spice"
 
 * ---- Mode ----
@@ -39,7 +40,7 @@ xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
 .csparam vdd_level = {vdd}
 
-* At each clock edge only the clock gate switches. Devices whose voltages
+* At each clock edge only the clock path switches. Devices whose voltages
 * have not moved are bypassed, and the run takes three fifths of the time.
 * The gain moves by under 1e-5, but THD under -90 dB is not resolved, so the
 * bench prints the gain alone (design notes 7.3).

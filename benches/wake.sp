@@ -4,6 +4,7 @@ CITOB wake-up from power-down with the sequencer
 * ----------------------------------------------------------------------------
 
 .include "../circuits/citob.spice"
+.include "../circuits/citob_seq_cosim.spice"
 .include "../circuits/citob_analog.spice"
 
 * ---- Wake cycles ----

@@ -6,6 +6,7 @@ CITOB wake-up from power-down, curve data
 * failed wrdata does not stop ngspice.
 
 .include "../../circuits/citob.spice"
+.include "../../circuits/citob_seq_cosim.spice"
 .include "../../circuits/citob_analog.spice"
 
 .param release = 1u
