@@ -69,7 +69,7 @@ The top cell citob has the pins below. Logic levels are in the VDD domain.
      - 10 uA reference current, sunk into an NMOS diode
    * - CLK
      - input
-     - 10 MHz clock for the sequencer, stopped inside in power-down
+     - 10 MHz clock for the sequencer, stopped at its first gate in power-down
    * - PD
      - input
      - power-down, active high, asynchronous
@@ -293,20 +293,27 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - uA
      - 400 max
      - iq, extracted
-   * - Supply current in power-down, ff_hot
+   * - Supply current in power-down, whole IP, ff_hot
      -
      -
-     - 0.318
+     - 0.130
      - uA
      - 1 max
-     - pd, extracted
-   * - Sequencer leakage in power-down, estimate
+     - pd, extracted, sequencer as kit cells
+   * - Share of the running clock in power-down, ff_hot
+     -
+     -
+     - 0.81
+     - nA
+     -
+     - clock_share, kit cells
+   * - Sequencer leakage in power-down, cross-check
      -
      -
      - 0.55
      - uA
      -
-     - flow, Liberty
+     - flow, Liberty at 100 C
    * - Wake-up, PD released to READY with OUT settled
      - 7.152
      - 7.152
@@ -336,12 +343,14 @@ blocks as schematics, with UNITY low, in the clean-clone CI run of commit
      - 6 max
      - model, model and extracted
 
-The worst power-down current is the transistors' 0.318 uA plus the
-sequencer's estimated leakage. The estimate comes from the routed
-sequencer's power report on the kit's ff 100 C 1.95 V library, which is
-hotter than the specification's 85 C, so the sum of 0.87 uA is high. The
-sequencer is simulated by d_cosim, which draws no current, so its leakage is
-not in the pd bench. The clipping levels are the DC transfer's extremes with
+The power-down current is that of the whole IP, with the sequencer
+simulated as the kit cells that Yosys maps it onto, averaged over a
+period of a 1.2 Vpp, 10 kHz sine on IN (0.1269 uA with UNITY high). The
+sequencer's cells draw 6.7 nA of it. The clock stops at its first gate in
+power-down, and the current that it adds while it runs is given beside.
+The routed sequencer's Liberty power report on the kit's ff 100 C 1.95 V
+library gives 0.55 uA for the sequencer alone, 36 times the simulated
+cells, and is kept only as a cross-check (design notes 6.13). The clipping levels are the DC transfer's extremes with
 IN driven to each rail. The settling benches at ss_cold and ff_cold find
 their operating point only through ngspice's transient fallback. Their
 records were read and hold OUT within 1 uV of VCM - 0.6 V for the
@@ -381,7 +390,8 @@ scripts.
 ========================
 
 PD high resets the sequencer asynchronously, clears its four outputs at
-once, and stops its clock through a kit clock-gate cell. The bias shunts
+once, and stops its clock at an AND gate ahead of a kit clock-gate cell,
+so the clock toggles no internal node. The bias shunts
 pull every bias gate to its rail and sink IREF to VSS, the output gates are
 pulled to the rails, and the feedback switch opens, so OUT is at high
 impedance and the load returns it to VDD/2. The power-on reset holds the
@@ -461,8 +471,9 @@ input pair is a common-centroid ABBA array with dummies, and the floating
 NMOS pair and its left-branch copy form a second ABBA group. The Miller capacitors and nulling
 resistors sit beside the output pair. The core passes both DRC decks and
 LVS, and every figure of section 4 marked extracted uses its
-capacitance-only extraction. The bias generator, feedback network, power-on
-reset and sequencer are not drawn.
+capacitance-only extraction. The bias generator, feedback network and
+power-on reset are not drawn. The sequencer is routed by the stock flow,
+and the power-down figure simulates its Yosys mapping as kit cells.
 
 .. figure:: citob_core_layout.png
 
@@ -475,9 +486,11 @@ Section 4 gives the inverting mode of the present circuit, with the
 follower's stage idle, from the clean-clone CI run of commit 333daaa, whose
 ``make test`` took 831 s and ended SIGNOFF PASS for citob_core and
 citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
-as its one open row. Its pd bench wakes the IP before power-down and
-averages the supply current over 100 us. The offset's sigma is 1.90 mV
-there; the extracted core draws one mismatch value a device, and the draws
+as its one open row. The power-down rows are the exception. They come from
+``signoff sim`` of pd and clock_share at ff_hot on commit f845b66, where
+the pd bench wakes the IP with the sequencer as kit cells before
+power-down and averages the supply current over 100 us. The offset's
+sigma is 1.90 mV in the CI run of commit 333daaa; the extracted core draws one mismatch value a device, and the draws
 moved with the follower's devices (2.07 mV in the CI run of commit
 c3fc467, and 1.99 mV over 200 samples at tt there). The follower's figures
 are in the README (section 1).

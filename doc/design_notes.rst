@@ -491,12 +491,17 @@ charge: 48 us after PD at ff_hot with UNITY low, L1 sat at 1.73 V against
 current hardly moves with them. Two runs of 60 us with nearly the same
 steps, one from awake and one from reset, read 0.310 and 0.305 uA over
 20 to 30 us and 0.299 and 0.296 uA over 45 to 60 us. Within one run the
-averages of windows of 10 to 15 us scatter by 0.06 uA, and the same deck
-run for 400 us read 0.40 to 0.45 uA over every 100 us. The clock gate's
-switching is part of this current (7.2), and how finely its edges are
-resolved moves it, so the figure holds to about 0.1 uA.
-The bench averages it over the sine's whole period of 100 us, and reads
-0.318 uA at ff_hot with UNITY low and 0.315 uA with UNITY high.
+averages of windows of 10 to 15 us scatter by 0.06 uA, because the clock
+gate's switching is part of this current (7.2). The bench averaged it
+over the sine's whole period of 100 us, and read 0.318 uA at ff_hot with
+UNITY low and 0.315 uA with UNITY high. That figure holds against a
+longer window and a finer step: the deck of commit aed64da run to 430 us
+at ff_hot with UNITY low reads 0.318, 0.316, 0.315 and 0.315 uA in its
+four 100 us windows, and 0.318 uA with its step capped at 5 ns (ngspice
+runs of that commit's run folder). An earlier version of this note gave
+0.40 to 0.45 uA for every 100 us of a 400 us run, which does not
+reproduce. Since 6.13 the clock stops at its first gate in power-down,
+and the sequencer is counted.
 
 The follower's stage draws 58.6 nA of it at ff_hot (pd_branch, schematic),
 against the 50 nA of the plan. Nearly all of it is the leakage of the two
@@ -505,6 +510,119 @@ FL and FR, and from there through the idle PMOS pair to its common-source
 clamp. Pull-ups on MOL and MOR were tried and raised it to 67.3 nA, since
 the cascodes then leak with the whole supply across them, and were
 dropped.
+
+6.13 Power-down of the whole IP
+-------------------------------
+
+The pd bench counted the analog blocks and the clock gate, while the
+sequencer ran in d_cosim and drew no current. Its leakage was added by
+hand from the routed sequencer's Liberty power report. The bench now
+simulates the sequencer as sky130_fd_sc_hd cells. Yosys maps
+citob_seq.sv onto 62 cells (14 dfrtp_1 flops) and OpenROAD writes the
+gate netlist as SPICE with its supply pins from the kit's CDL views
+(``make rtl``). The top cell is the same for both views of the
+sequencer, and a deck includes one of them.
+
+Four failures were met on the way.
+
+* The counter's nets came out as count[0] to count[6]. ngspice reads a
+  bracket in a node name as an index, so the seven bits did not stay
+  apart, and READY rose at 3.65 us in place of 8.15 us. Every internal
+  net now gets a plain generated name.
+* At the default tolerance the counter skipped states at clock edges,
+  though the same netlist counts right in Icarus with the kit's Verilog
+  models. With the sequencer alone at ff_hot, one flop's D input swung to
+  1.87 V inside a 535 ps step across a clock edge and the flop took it.
+  Steps capped at 50 ps gave the gate-level sequence on all 57 internal
+  nets at every clock period to 2.9 us. In the full deck at ff_hot READY
+  rose at 2.65 us with the default reltol, at 9.85 us with 3e-4, at
+  11.45 us with 2e-4 and at 8.45 us with trtol 1 and reltol 5e-4, never
+  with xmu 0.4, and not within 12.5 us with chgtol 1e-16. With reltol
+  1e-4 it rises at 8.151 us in both modes. The deck asks for 1e-4 and fails when READY
+  does not rise on its count's clock edge. OpenSTA gives the mapped
+  netlist 39 ps of hold slack between flops at ff, 100 C and a 1 ns clock
+  edge, since it has no clock tree or hold buffers, so the sequence is
+  sensitive to the step. The routed sequencer has 0.145 ns (flow_hold).
+* The clock ran into the clock gate, whose latch clock toggled in
+  power-down. CLK now meets an AND gate held low by PD before the clock
+  gate, and the clock_share bench reads what the running clock adds to
+  the clock path's current at ff_hot: 0.81 nA with the AND gate first,
+  and 102 nA in a hand run of the same deck with the AND gate bypassed. In the full deck the clock stopped
+  at 12 us against one that ran on changed the average by 0.54 nA.
+* The clock's edges in power-down cost 3.6 s of CPU time for every
+  microsecond of the kit-cell run (726 s against 300 s for the run with
+  the clock stopped at 12 us). Both power-down benches therefore stop the
+  clock 1 us after PD, and the clock's share is clock_share's figure.
+
+The supply current in power-down follows the slope of IN, which reaches
+the supply through capacitance. Over the 10 kHz period, windows of 10 us
+read 52 to 209 nA at ff_hot, highest where IN falls fastest, while the
+windows about the crest and the trough read 124 and 136 nA (kit-cell run
+with the clock running). The bench averages over the whole period and
+reads 0.1300 uA at ff_hot with UNITY low and 0.1269 uA with UNITY high
+(``signoff sim`` of pd at ff_hot on commit f845b66). The figure holds
+within 1 % against a longer window and a finer step. Run to 230 us, the
+same deck reads 0.1282 uA over the second period and 0.1291 uA over both
+(-0.7 %), and with its step capped at 5 ns in place of 50 ns it reads
+0.12994 against 0.12997 uA (ngspice runs of that run folder's deck with
+UNITY low). The 0.318 uA of 6.12 falls to 0.130 uA because the
+clock no longer toggles the clock gate, and the sequencer's cells draw
+6.7 nA of the new figure (below).
+
+The sequencer alone, held in reset with its clock low, draws 6.7 nA at
+ff_hot and 15.4 nA with the ff corner at 100 C and 1.95 V (ngspice of
+the kit-cell netlist). The routed sequencer's Liberty report gives 0.55 uA
+at ff, 100 C and 1.95 V, 36 times the simulated figure, so the estimate
+that the datasheet added by hand was far high. It stays printed as a
+cross-check (pd_logic_leakage).
+
+6.14 Follower at the skewed crossings
+-------------------------------------
+
+``make crossings`` runs follow_op, follow_loop and thd with UNITY high at
+sf and fs with 1.62 V, at -40 C and 85 C, and writes
+doc/records/crossings.txt. Every follower row is met there but the gm
+spread. Two input-stage faults appear near the rails.
+
+* At sf, -40 C the NMOS pair leaves saturation above 1.50 V of input.
+  Its drains sit one mirror VSG below VDD (DL = 0.93 V at every input),
+  and its VGS is 0.715 V, so with IN at VDD its VDS is 0.027 V against a
+  VDSAT of 0.116 V. Its gm falls from 226 uS a device at 1.50 V to 121 uS
+  at 1.62 V, and follow_gm_spread reads 0.506. The gm holds within 15 %
+  of its mean from 0 to 1.52 V.
+* At fs, 85 C the PMOS pair leaves saturation below 0.055 V of input.
+  The folding nodes sit at 0.243 V, set by VCN and the folding cascodes
+  that the inverting stage shares, and the pair's VSG is only 0.309 V, so
+  at IN = 0 its VSD is 0.066 V against a VDSAT of 0.106 V. The gm falls
+  from 211 uS at 0.2 V to 176 uS at 0 V, and the spread reads 0.168.
+
+Six changes of the follower's own bias and mirror devices were tried on
+a copy of the core. Mirrors of W 800 um, L 0.5 um raised DL by 95 mV and
+brought the spread at sf, -40 C to 0.120, but their leakage into FL with
+DL at VDD took the Iq spread to 0.266 at ff_hot, and at fs, 85 C the loop
+was lost. Mirrors of W 400 um and 600 um at shorter L, or twice the
+area, gave 0.248 to 0.379. A wider NMOS tail lowered DL as much as it
+raised VGS, and a narrower one mended fs, 85 C (0.137) but moved the
+handover 30.6 mV off mid-supply at ss_hot. The NMOS pair's drain level is
+the mirror's VSG, and the mirrors have no room to give at the hot
+corners, so neither case has a mend within the present stage. Both stay
+in signoff/pending for the input stage's redesign.
+
+6.15 Follower supply current over the input level
+-------------------------------------------------
+
+With UNITY high the supply current rises with IN. Below the handover the
+PMOS pair carries the tail. Above it the switch takes the tail to VSS
+through the NMOS tail's diode, the NMOS pair draws the same current again
+through the mirrors' inputs, and the mirrors' outputs feed it a third
+time into FL and FR. iq now reads the inverting mode's current and then
+the follower's in one run, with IN and the load's return moved together,
+so that the load carries no current. At tt the follower adds 1.05 uA with
+IN at VCM - 0.3 V, 25.5 uA at VCM and 59.4 uA at VCM + 0.3 V, against the
+40 uA of the follower mode's budget (``signoff sim`` of iq at tt on this
+change). The quiescent row is met at every level (261.0 uA at worst
+against 400 uA), and the added current stays open for the input stage's
+redesign.
 
 7 Sign-off time
 ===============

@@ -785,3 +785,79 @@ attempts from ``signoff sim --schematic`` as their records say.
      - Open: the compact floorplan is the next step
      - citob_core in the CI run of commit 333daaa: DRC clean in both
        decks, LVS matched (79 devices, 17 ports), the layout fault caught
+
+10 Review of the follower's margin and the sign-off time
+========================================================
+
+The findings below come from reading the changes since commit 847d79f
+for faults at the limits and in mode changes, with runs on the
+extracted core. Each finding needed its own run. Figures before the fix
+come from the clean-clone CI run of commit aed64da or from ngspice runs
+of that commit's run folders, and figures after from ``signoff sim`` of
+the named bench on the change that fixed it, as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and figure
+   * - J1
+     - follow_thd_mismatch was judged on 10 samples, while the step's own
+       30 samples hold one of -2.76 mV (sample 13, 2.4 sigma)
+     - The row runs the 30 samples of follow_step at ss_cold, ss_hot and
+       ff_hot. The step itself is the input stage's redesign, still open
+       (pending row follow_step)
+     - ``signoff sim`` of thd with UNITY high, 30 samples: worst
+       -60.42 dB (ss_cold), -60.58 dB (ss_hot) and -60.16 dB (ff_hot),
+       each from sample 13, every sample met. Above the aim of -63 dB lie
+       three samples at ss_cold and at ss_hot (13, 4 and 30) and one at
+       ff_hot (13)
+   * - J2
+     - The follower's supply current was judged with IN at VCM only,
+       while above the handover the NMOS pair's current flows three times
+     - iq wakes the IP in the inverting mode, reads its current, then
+       moves IN and the load to VCM + in_offset and changes UNITY, and
+       reads the follower's. iq_follower runs at VCM - 0.3 V, VCM and
+       VCM + 0.3 V, and iq_follower_added prints the added current
+       against the 40 uA budget
+     - ``signoff sim`` of iq at tt: 202.7, 227.1 and 261.0 uA (limit
+       400 uA); added 1.05, 25.5 and 59.4 uA. The 40 uA budget is not met
+       above the handover (pending row follow_added_current)
+   * - J3
+     - The follower's benches had not run at the skewed crossings. At sf,
+       1.62 V, -40 C the NMOS pair leaves saturation in the top 0.12 V of
+       the input, and at fs, 1.62 V, 85 C the PMOS pair in the bottom
+       0.06 V
+     - ``make crossings`` runs follow_op, follow_loop and thd with UNITY
+       high at sf and fs, 1.62 V, -40 C and 85 C, and records them. follow_op
+       prints the range over which the gm holds within 15 % of its mean.
+       Six bias and mirror changes were tried and none mends it without
+       losing the mirrors' headroom at the hot corners (design notes
+       6.14), so both cases are listed
+     - doc/records/crossings.txt: follow_gm_spread 0.506 (sf_cold) and
+       0.168 (fs_hot) against 0.15, pending rows follow_crossing_sf_cold
+       and follow_crossing_fs_hot; the gm holds from 0 to 1.52 V and
+       from 0.008 V to VDD. Every other follower row is met at the four
+       crossings: follow_thd -72.2 dB at worst (fs_hot), follow_pm
+       61.6 deg at worst (sf_cold)
+   * - J4
+     - The power-down row counted the analog blocks and the clock gate
+       but not the sequencer, whose Liberty leakage the datasheet added by
+       hand. The running clock toggled the clock gate's latch and cost
+       0.195 uA of the 0.318 uA
+     - The pd bench simulates the sequencer as kit cells, mapped by Yosys
+       and written as SPICE by OpenROAD (make rtl). CLK meets an AND gate
+       held by PD before the clock gate. clock_share prints the clock's
+       share, so both power-down benches stop the clock 1 us after PD,
+       and pd_out keeps the output's isolation at every corner with the
+       sequencer in d_cosim (design notes 6.12 and 6.13)
+     - ``signoff sim`` of pd at ff_hot: ipd 0.1300 uA, ipd_follower
+       0.1269 uA with the sequencer counted, within 1 % over a second
+       period and with a 5 ns step. clock_share: 0.81 nA, against 102 nA
+       with the AND gate bypassed. The deck of
+       commit aed64da run to 430 us reads 0.318, 0.316, 0.315 and
+       0.315 uA in its 100 us windows, so the 0.40 to 0.45 uA of design
+       notes 6.12 is corrected there

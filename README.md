@@ -238,30 +238,34 @@ against 330 s on one of commit 72c2fcb. `make layout` runs
 the Magic script of the core and writes its cells and GDS into
 `build/layout/`, and `make extracted` has signoff extract it and writes
 the netlist that the benches of `signoff/citob.toml` simulate, with the
-fingers of each device as one instance. `make test` builds the sequencer and
+fingers of each device as one instance. `make rtl` also maps the sequencer
+onto sky130_fd_sc_hd cells with Yosys and writes it as SPICE with OpenROAD,
+for the pd bench. `make test` builds the sequencer and
 the layout from source and runs the whole sign-off on every configuration,
 as CI does through `.ci/run`, after `make check` has run the known-answer
 tests of the THD and settling measurement and of the finger merge.
 
-Four more targets are too long for CI, and each writes what it made.
+Five more targets are too long for CI, and each writes what it made.
 `make sweep` fits the model at every corner and records THD from 0.1 to
 1.6 Vpp in `doc/records/sweep.txt`, with the transistors at 1.2 and 1.4 Vpp,
 and `make spectrum` records 64 coherent periods at 1.2 Vpp in
 `doc/records/spectrum.txt`. `make curves` writes the data of the datasheet's
 curves and draws them with gnuplot, and `make picture` redraws the layout
-picture `doc/citob_core_layout.png` from the built GDS.
+picture `doc/citob_core_layout.png` from the built GDS. `make crossings`
+runs the follower's shortest benches at sf and fs with 1.62 V, at -40 C and
+85 C, and records them in `doc/records/crossings.txt`.
 
 The project needs these tools on the path:
 
 | Tool | Use |
 |------|-----|
 | `signoff` | The project's sign-off. It runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
-| ngspice 45 | Circuit simulation, with d_cosim and Icarus for the sequencer |
+| ngspice 45 | Circuit simulation, with d_cosim and Icarus for the sequencer, or the sequencer as kit cells in the pd bench |
 | Icarus Verilog | Compiles `rtl/` for d_cosim |
 | Magic | Draws the core from the kit's device generators, and extracts it for signoff |
 | Netgen, KLayout | LVS and DRC inside signoff; KLayout's Python module also draws the layout picture |
 | SKY130A under `$PDK_ROOT` | Device models and sky130_fd_sc_hd cells |
-| OpenROAD, Yosys, the flow scripts under `$FLOW_HOME` | The stock flow of the sequencer on sky130hd |
+| OpenROAD, Yosys, the flow scripts under `$FLOW_HOME` | The stock flow of the sequencer on sky130hd, and its kit-cell SPICE netlist |
 | tclsh and tcllib | The model fit, the measurement, the sequencer bench and the flow script |
 | gnuplot | The datasheet's curves (`make curves`, not CI); the Debian package gnuplot-nox |
 
@@ -269,14 +273,14 @@ The project needs these tools on the path:
 
 | Path | Contents |
 |------|----------|
-| `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob (the levels above) |
+| `circuits/` | Hand-written SPICE, one block a file: citob_bias, citob_core, citob_fb and citob_por (the leaf cells), citob_analog and citob with its clock gate (the levels above), and citob_seq_cosim, the sequencer's d_cosim view |
 | `rtl/` | citob_seq and its d_cosim wrapper |
 | `model/` | The real-number model `citob_model.sv`, its sine testbench, the fit script `fit.tcl` with its decks in `model/fit/`, and `sweep.tcl` for the amplitude sweep and long spectra |
-| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc), with the output step that the slew bench and the model's slew fit share (slew_step.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
-| `benches/char/`, `benches/curves/` | Characterisation decks of citob_por and citob_fb, and the decks that write the datasheet's curve data, run by hand or by `make curves` |
-| `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records; `merge_fingers.tcl`, which writes the extracted core's fingers as one instance a device |
+| `benches/` | One ngspice testbench for each figure, run by `signoff`, and the supplies, enables and load that the citob_analog benches share (analog_supplies.inc, analog_fixture.inc), with the output step that the slew bench and the model's slew fit share (slew_step.inc) and the sources of the two power-down benches (pd_fixture.inc); `seq.tcl` with the sequencer's testbenches in `benches/seq/` |
+| `benches/char/`, `benches/curves/`, `benches/crossings/` | Characterisation decks of citob_por and citob_fb, the decks that write the datasheet's curve data, run by hand or by `make curves`, and the crossing corners of `make crossings` |
+| `scripts/` | `measure.tcl`, the THD and settling measurement of waveform records; `merge_fingers.tcl`, which writes the extracted core's fingers as one instance a device; `seq_synth.tcl` and `seq_netlist.tcl`, which map the sequencer onto kit cells and write it as SPICE |
 | `flow/` | The stock OpenROAD flow of citob_seq on sky130hd: script, timing session, configuration and constraints |
 | `layout/` | citob_core.tcl, the Magic script that places and wires the core, and rows.tcl, the row-placing procedures that it sources |
 | `signoff/` | citob.toml (the locked rows, on the extracted core), citob_core.toml (DRC, LVS and one row of the drawn core), citob_schematic.toml (rows on device quantities), the locked limits and the pending list |
 | `tests/` | `measure_test.tcl` and `merge_test.tcl` with their cases in `tests/cases/` (the records written by `make_cases.tcl` there); planted faults in `tests/faults/`, each a patch that the sign-off applies to a copy |
-| `doc/` | Datasheet, design review, design notes, the records of `make sweep` and `make spectrum` in `doc/records/` and the three recorded attempts on follow_step in `doc/records/follow_step/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
+| `doc/` | Datasheet, design review, design notes, the records of `make sweep`, `make spectrum` and `make crossings` in `doc/records/` and the three recorded attempts on follow_step in `doc/records/follow_step/`, and the generated pictures with their scripts (`doc/curves/*.gp`, `doc/citob_core_layout.py`) |
