@@ -24,10 +24,13 @@ opt_clean -purge
 
 # ---- Netlist ----
 # ngspice reads a bracket in a node name as a vector index, so every
-# internal net gets a plain generated name. The ports keep theirs.
+# internal net gets a plain generated name. The ports keep theirs. Two
+# outputs that come from one flop get a buffer, because write_cdl keeps
+# one port a net.
 splitnets
 yosys rename -hide w:* c:*
 yosys rename -enumerate
 opt_clean -purge
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
 tee -o build/rtl/citob_seq_cells.stat stat -liberty $liberty
 write_verilog -noattr -noexpr build/rtl/citob_seq_cells.v
