@@ -487,7 +487,7 @@ follower's stage idle, from the clean-clone CI run of commit 333daaa, whose
 ``make test`` took 831 s and ended SIGNOFF PASS for citob_core and
 citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
 as its one open row. The power-down rows are the exception. They come from
-``signoff sim`` of pd and clock_share at ff_hot on commit f845b66, where
+the clean-clone CI run of commit fabe8ac, where
 the pd bench wakes the IP with the sequencer as kit cells before
 power-down and averages the supply current over 100 us. The offset's
 sigma is 1.90 mV in the CI run of commit 333daaa; the extracted core draws one mismatch value a device, and the draws

@@ -560,12 +560,12 @@ read 52 to 209 nA at ff_hot, highest where IN falls fastest, while the
 windows about the crest and the trough read 124 and 136 nA (kit-cell run
 with the clock running). The bench averages over the whole period and
 reads 0.1300 uA at ff_hot with UNITY low and 0.1269 uA with UNITY high
-(``signoff sim`` of pd at ff_hot on commit f845b66). The figure holds
+(clean-clone CI run of commit fabe8ac). The figure holds
 within 1 % against a longer window and a finer step. Run to 230 us, the
 same deck reads 0.1282 uA over the second period and 0.1291 uA over both
 (-0.7 %), and with its step capped at 5 ns in place of 50 ns it reads
-0.12994 against 0.12997 uA (ngspice runs of that run folder's deck with
-UNITY low). The 0.318 uA of 6.12 falls to 0.130 uA because the
+0.12994 against 0.12997 uA (ngspice runs of the pd deck at ff_hot with
+UNITY low, from a ``signoff sim`` run folder of the same circuit). The 0.318 uA of 6.12 falls to 0.130 uA because the
 clock no longer toggles the clock gate, and the sequencer's cells draw
 6.7 nA of the new figure (below).
 
@@ -619,8 +619,8 @@ time into FL and FR. iq now reads the inverting mode's current and then
 the follower's in one run, with IN and the load's return moved together,
 so that the load carries no current. At tt the follower adds 1.05 uA with
 IN at VCM - 0.3 V, 25.5 uA at VCM and 59.4 uA at VCM + 0.3 V, against the
-40 uA of the follower mode's budget (``signoff sim`` of iq at tt on this
-change). The quiescent row is met at every level (261.0 uA at worst
+40 uA of the follower mode's budget (clean-clone CI run of commit
+fabe8ac). The quiescent row is met at every level (261.0 uA at worst
 against 400 uA), and the added current stays open for the input stage's
 redesign.
 

@@ -793,8 +793,8 @@ The findings below come from reading the changes since commit 847d79f
 for faults at the limits and in mode changes, with runs on the
 extracted core. Each finding needed its own run. Figures before the fix
 come from the clean-clone CI run of commit aed64da or from ngspice runs
-of that commit's run folders, and figures after from ``signoff sim`` of
-the named bench on the change that fixed it, as the table says.
+of that commit's run folders, and figures after from the clean-clone CI
+run of commit fabe8ac, unless the table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -810,7 +810,7 @@ the named bench on the change that fixed it, as the table says.
      - The row runs the 30 samples of follow_step at ss_cold, ss_hot and
        ff_hot. The step itself is the input stage's redesign, still open
        (pending row follow_step)
-     - ``signoff sim`` of thd with UNITY high, 30 samples: worst
+     - thd with UNITY high, 30 samples: worst
        -60.42 dB (ss_cold), -60.58 dB (ss_hot) and -60.16 dB (ff_hot),
        each from sample 13, every sample met. Above the aim of -63 dB lie
        three samples at ss_cold and at ss_hot (13, 4 and 30) and one at
@@ -823,7 +823,7 @@ the named bench on the change that fixed it, as the table says.
        reads the follower's. iq_follower runs at VCM - 0.3 V, VCM and
        VCM + 0.3 V, and iq_follower_added prints the added current
        against the 40 uA budget
-     - ``signoff sim`` of iq at tt: 202.7, 227.1 and 261.0 uA (limit
+     - iq at tt: 202.7, 227.1 and 261.0 uA (limit
        400 uA); added 1.05, 25.5 and 59.4 uA. The 40 uA budget is not met
        above the handover (pending row follow_added_current)
    * - J3
@@ -854,7 +854,7 @@ the named bench on the change that fixed it, as the table says.
        share, so both power-down benches stop the clock 1 us after PD,
        and pd_out keeps the output's isolation at every corner with the
        sequencer in d_cosim (design notes 6.12 and 6.13)
-     - ``signoff sim`` of pd at ff_hot: ipd 0.1300 uA, ipd_follower
+     - pd at ff_hot: ipd 0.1300 uA, ipd_follower
        0.1269 uA with the sequencer counted, within 1 % over a second
        period and with a 5 ns step. clock_share: 0.81 nA, against 102 nA
        with the AND gate bypassed. The deck of

@@ -74,13 +74,13 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 
 ## 1 Results
 
-All figures below come from the clean-clone CI run of commit 333daaa,
+All figures below come from the clean-clone CI run of commit fabe8ac,
 whose `make test` runs `signoff run` on each configuration in `signoff/`.
 `citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and `citob` ended
 `SIGNOFF OPEN`, whose one open item is the row follow_step that
-`signoff/pending` lists. `make test` took 831 s of wall time on 8
-cores, and CI ended with exit 0. Its longest bench was system at ff_cold
-with UNITY high, 209 s from its run folder's file times.
+`signoff/pending` lists. `make test` took 800 s of wall time on 8
+cores, and CI ended with exit 0. Its longest run was pd at ff_hot with
+UNITY low, 396 s from its run folder's file times.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 `signoff/citob.toml` every bench simulates citob_core as extracted from its
@@ -99,8 +99,8 @@ The specification's rows, all in the inverting mode (UNITY low):
 | Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.42 deg | ff_cold | met |
 | Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.23 dB | ff_hot | met |
 | Offset sigma, untrimmed | 4 mV max | extracted core | 1.902 mV | tt, sigma of 30 samples | met |
-| Quiescent supply current | 400 uA max | extracted core | 201.5 uA | tt | met |
-| Power-down supply current | 1 uA max | extracted core | 0.318 uA | ff_hot | met |
+| Quiescent supply current | 400 uA max | extracted core | 201.6 uA | tt | met |
+| Power-down supply current, whole IP, sequencer as kit cells | 1 uA max | extracted core | 0.1300 uA | ff_hot | met |
 | Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
 | Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
 | Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
@@ -126,7 +126,8 @@ The project's rows of the inverting mode:
 | Sequencer outputs high under reset | 0 max | RTL | 0 | | met |
 | Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.514 V/us | ss_cold | met |
 | Supply rejection at 1 kHz | 70 dB min | extracted core | 73.52 dB | ss_hot | met |
-| Sequencer leakage, PD high, Liberty (reported) | none | routed sequencer | 0.5486 uA | ff, 100 C, 1.95 V | printed |
+| Sequencer leakage, PD high, Liberty (cross-check) | none | routed sequencer | 0.5486 uA | ff, 100 C, 1.95 V | printed |
+| Running clock's share of the power-down current (stretch) | none | kit cells | 0.8129 nA | ff_hot | printed |
 | Headroom, least VDS - VDSAT | 0 mV min | schematic | 43.49 mV | ss_cold | met |
 | Headroom, fast and hot at 1.62 V | 0 mV min | schematic | 42.13 mV | ff_hot, 1.62 V | met |
 | Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.05373 | tt, sigma/mean of 30 samples | met |
@@ -140,7 +141,7 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 |-----|-------|---------|-------|--------|--------|
 | THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -70 dB max | extracted core | -72.38 dB | ss_hot | met |
 | THD at 20 kHz (stretch) | none | extracted core | -66.25 dB | ss_hot | printed |
-| THD under mismatch, 1.2 Vpp, 10 samples at ss_cold, ss_hot and ff_hot | -60 dB max | extracted core | -62.66 dB | ss_hot, sample 4 | met |
+| THD under mismatch, 1.2 Vpp, 30 samples at ss_cold, ss_hot and ff_hot | -60 dB max | extracted core | -60.16 dB | ff_hot, sample 13 | met |
 | THD at 1.4 Vpp (stretch) | none | extracted core | -71.31 dB | ss_hot | printed |
 | Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.143 mV | tt, sigma of 30 samples | open, pending |
 | Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3522 mV | ff_hot | met |
@@ -149,13 +150,15 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 | Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.08047 | ss_cold | met |
 | Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1041 | ss_cold | met |
 | Input-stage gm spread against its aim of 0.05 (stretch) | none | schematic | 0.1041 | ss_cold | printed, aim not met |
+| Input range with the stage's gm within 15 % of its mean (stretch) | none | schematic | 0 V to VDD | every corner | printed |
 | Handover, from mid-supply (stretch) | none | schematic | 6.4 to 23.8 mV | ff_cold, ss_hot | printed |
 | Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.08197 | ff_cold | met |
 | Signed gain, sequencer in d_cosim | 0.99 to 1.01 | extracted core | 0.9997 | ff_hot | met |
-| Quiescent supply current | 400 uA max | extracted core | 227.0 uA | tt | met |
-| Power-down supply current, entered from the awake follower | 1 uA max | extracted core | 0.315 uA | ff_hot | met |
+| Quiescent supply current, IN at VCM - 0.3 V, VCM and VCM + 0.3 V | 400 uA max | extracted core | 261.0 uA | tt, VCM + 0.3 V | met |
+| Supply current added to the inverting mode's (stretch) | 40 uA | extracted core | 59.37 uA | tt, VCM + 0.3 V | printed, not met, pending |
+| Power-down supply current, entered from the awake follower, whole IP | 1 uA max | extracted core | 0.1269 uA | ff_hot | met |
 | Follower stage's share of the power-down current (stretch) | none | schematic | 58.6 nA | ff_hot | printed |
-| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.0999 mV | ff_hot, UNITY low | met |
+| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.1 mV | ff_hot, UNITY low | met |
 | Supply rejection at 1 kHz (stretch) | none | extracted core | 71.54 dB | ss_hot | printed |
 | UNITY change to READY low, clock edges | 2 max | extracted core | 2 cycles | every corner | met |
 | OUT error at and after READY, mode change, 0.6 V and 1.2 V moves | 1 mV max | extracted core | 0.07536 mV | ss_hot, 1.2 V move | met |
@@ -165,7 +168,19 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 One row is open: the follower's offset step between the pairs, after three
 recorded attempts on the present input stage (design notes 6.7, records in
 `doc/records/follow_step/`). `signoff/pending` lists it with its
-best figure and reason, and CI prints that list.
+best figure and reason, and CI prints that list. The list also holds three
+of the project's own items that the input stage's redesign must close: the
+follower's added supply current above the handover, and its gm spread at
+two skewed crossings, sf at -40 C and fs at 85 C with 1.62 V (0.506 and
+0.168 against 0.15, `make crossings` on commit f845b66, design notes 6.14),
+where every other follower row is met.
+
+The power-down current is the whole IP's. The pd bench simulates the
+sequencer as the sky130_fd_sc_hd cells that Yosys maps it onto, wakes the
+IP in its mode and raises PD after READY. The clock stops at its first gate
+in power-down, and the clock_share bench gives the current that it adds
+while it runs. The output's isolation is judged at every corner by pd_out,
+with the sequencer in d_cosim (design notes 6.13).
 
 The datasheet rows of `signoff/citob.toml` (PSRR at 100 kHz, slew rate,
 settling, swing at -60 dB THD, unity-gain frequency and bandwidth) are
@@ -179,14 +194,27 @@ are in the design review.
 
 ## 2 Sign-off time
 
-`make test` took 831 s of wall time on 8 cores in the clean-clone CI run
-of commit 333daaa, against 646 s in that of commit c3fc467, 2,748 and
+`make test` took 800 s of wall time on 8 cores in the clean-clone CI run
+of commit fabe8ac, against 831 s in that of commit 333daaa, 646 s in that of commit c3fc467, 2,748 and
 3,139 s in those of commits 72c2fcb and f3b2dd5, and 6,044 and 6,510 s in
 those of commits 847d79f and 77032f9. The three configurations run side by
 side. In the run of 333daaa the spec phase of `signoff/citob.toml` took
 725 s and its faults 88 s, while `citob_schematic` (315 s of rows and
 295 s of faults) and `citob_core` ran beside them. Its longest single run
-was the system bench at ff_cold with UNITY high, 209 s.
+was the system bench at ff_cold with UNITY high, 209 s. In the run of
+fabe8ac the spec phase of citob took 710 s and its faults 71 s, and
+citob_schematic took 267 s of rows and 246 s of faults. Its longest run
+was pd at ff_hot with UNITY low, 396 s, which simulates the sequencer as
+kit cells, and it started first, since signoff starts runs in the order
+of the rows.
+
+The run of fabe8ac changed these benches: pd made 2 runs at ff_hot for
+743 s with the sequencer as kit cells (10 runs and 1,236 s in the run of
+333daaa), pd_out 10 runs for 227 s, clock_share 1 run for 1 s, thd 126
+runs for 623 s with the follower's 30 mismatch samples at three corners,
+and iq 4 runs for 110 s at three input levels. The other clocked benches
+made the same runs as in 333daaa: system 1,474 s, mode_change 682 s,
+startup 434 s and wake 403 s.
 
 The table below gives the cost of each bench of `signoff/citob.toml` in
 four runs: a clean-clone run of commit 847d79f with `signoff run -j 6` on
