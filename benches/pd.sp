@@ -14,16 +14,12 @@ CITOB power-down supply current of the whole IP
 * asks for 1e-4.
 .options reltol=1e-4
 
-* READY rises on the 72nd clock edge after PD falls: two synchroniser
-* stages and READY_COUNT. A counter that skips a state shows there.
-.param ready_edges = 72
-.csparam ready_at  = {release + 50n + (ready_edges - 1)*100n}
-
 .control
 save i(vdd) i(vout_meter) v(READY)
 tran 50n 130u 0 50n
 
 * ---- Wake before power-down ----
+* A kit-cell counter that skips a state moves READY off its edge.
 let half = vdd_level/2
 meas tran ready_rise when v(READY)=$&half rise=1
 let awake_from = ready_at + 100n

@@ -47,6 +47,11 @@ cready     READY    0        5f
 
 xdut VDD 0 IN OUT VCM IREF CLK PD READY UNITY citob
 
-.csparam release   = {release}
+* ---- Wake ----
+* READY rises on the 72nd clock edge after PD falls: two synchroniser
+* stages and READY_COUNT.
+.param ready_edges = 72
+
+.csparam ready_at  = {release + 50n + (ready_edges - 1)*100n}
 .csparam pd_at     = {pd_at}
 .csparam vdd_level = {vdd}

@@ -16,7 +16,8 @@ save v(OUT) v(READY)
 tran 50n 130u 0 50n
 
 * ---- Power-down ----
-meas tran ready_awake min v(READY) from=8.5u to=$&pd_at
+let awake_from = ready_at + 100n
+meas tran ready_awake min v(READY) from=$&awake_from to=$&pd_at
 let down_from = pd_at + 1u
 meas tran ready_hi max v(READY) from=$&down_from to=130u
 
