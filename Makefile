@@ -67,16 +67,20 @@ doc/citob_core_layout.png: doc/citob_core_layout.py $(BUILD)/layout/citob_core.g
 	$(PYTHON_EXE) $^ $@
 
 # ---- Datasheet curves ----
-# The curve decks gate nothing, so they run from a copy of the sign-off
-# configuration with their benches added. wrdata into a missing folder
+# The curve decks gate nothing, so they run from copies of the sign-off
+# configurations with their benches added. wrdata into a missing folder
 # only warns, so the folder is made fresh and gnuplot fails on a missing
 # record. The PNGs are generated and committed with their scripts.
 curves: rtl extracted
 	rm -rf $(BUILD)/curves
 	mkdir -p $(BUILD)/curves
 	cat $(CONFIG) benches/curves/curves.toml > $(BUILD)/curves/citob_curves.toml
+	cat signoff/citob_schematic.toml benches/curves/curves_schematic.toml \
+	    > $(BUILD)/curves/citob_schematic_curves.toml
 	$(SIGNOFF) sim $(BUILD)/curves/citob_curves.toml loop_gain noise_density wake_trace \
-	    --corner tt --out $(BUILD)/curves/out -j 2
+	    follow_offset_trace mode_trace --corner tt --out $(BUILD)/curves/out -j 2
+	$(SIGNOFF) sim $(BUILD)/curves/citob_schematic_curves.toml follow_gm \
+	    --corner tt --out $(BUILD)/curves/schematic -j 2
 	for plot in doc/curves/*.gp; do gnuplot $$plot || exit 1; done
 
 # ---- Follower crossings ----

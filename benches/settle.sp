@@ -12,8 +12,12 @@ CITOB settling of a 1.2 V output step
 .param edge    = 5n
 
 * ---- Signal ----
-* IN falls, so OUT rises from VCM - 0.6 V to VCM + 0.6 V.
-VIN     INSRC   0       pwl(0 {vdd/2+0.6} {step_at} {vdd/2+0.6} {step_at+edge} {vdd/2-0.6})
+* OUT rises from VCM - 0.6 V to VCM + 0.6 V in both modes, so IN falls in
+* the inverting mode and rises in the follower. Over the five corners the
+* follower's rising edge, which crosses the handover while slewing, is its
+* slower one.
+VIN     INSRC   0       pwl(0 {vdd/2+0.6*(1-2*unity)} {step_at} {vdd/2+0.6*(1-2*unity)}
++                           {step_at+edge} {vdd/2-0.6*(1-2*unity)})
 
 .save v(out)
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13

@@ -15,7 +15,8 @@
 .param edge      = 5n
 
 * ---- Signal ----
-* IN rises at step_down, so OUT falls there, and OUT rises at step_up.
+* IN rises at step_down and falls at step_up. OUT falls at step_down in
+* the inverting mode and rises there in the follower.
 VIN     INSRC   0       pwl(0 {vdd/2-0.6} {step_down} {vdd/2-0.6} {step_down+edge} {vdd/2+0.6}
 +                           {step_up} {vdd/2+0.6} {step_up+edge} {vdd/2-0.6})
 
@@ -31,12 +32,25 @@ set num_threads=1
 tran 1n $&step_end 0 2n
 
 * ---- Settled levels before each edge and at the end ----
-let high_start = step_down - 0.5u
-let low_start  = step_up - 0.5u
-let end_start  = step_end - 0.5u
-meas tran out_high avg v(out) from=$&high_start to=$&step_down
-meas tran out_low  avg v(out) from=$&low_start  to=$&step_up
-meas tran out_end  avg v(out) from=$&end_start  to=$&step_end
+let first_start  = step_down - 0.5u
+let second_start = step_up - 0.5u
+let end_start    = step_end - 0.5u
+meas tran out_first  avg v(out) from=$&first_start  to=$&step_down
+meas tran out_second avg v(out) from=$&second_start to=$&step_up
+meas tran out_end    avg v(out) from=$&end_start    to=$&step_end
+
+* ---- Edge directions ----
+if out_first > out_second
+  let out_high = out_first
+  let out_low  = out_second
+  let fall_at  = step_down
+  let rise_at  = step_up
+else
+  let out_high = out_second
+  let out_low  = out_first
+  let fall_at  = step_up
+  let rise_at  = step_down
+end
 
 * ---- 20% and 80% crossings ----
 let out_step  = out_high - out_low
@@ -48,13 +62,13 @@ let t_fall_20 = -1
 let t_fall_80 = -1
 let t_rise_20 = -1
 let t_rise_80 = -1
-meas tran t_fall_20 when v(out)=$&fall_20 fall=1 from=$&step_down
-meas tran t_fall_80 when v(out)=$&fall_80 fall=1 from=$&step_down
-meas tran t_rise_20 when v(out)=$&rise_20 rise=1 from=$&step_up
-meas tran t_rise_80 when v(out)=$&rise_80 rise=1 from=$&step_up
+meas tran t_fall_20 when v(out)=$&fall_20 fall=1 from=$&fall_at
+meas tran t_fall_80 when v(out)=$&fall_80 fall=1 from=$&fall_at
+meas tran t_rise_20 when v(out)=$&rise_20 rise=1 from=$&rise_at
+meas tran t_rise_80 when v(out)=$&rise_80 rise=1 from=$&rise_at
 
 * ---- Figures ----
-if out_step < 1.0 or abs(out_end - out_high) > 10m
+if out_step < 1.0 or abs(out_end - out_first) > 10m
   echo "Error: OUT does not step by 1.2 V and return"
 else
   if t_fall_20 < 0 or t_fall_80 < t_fall_20 or t_rise_20 < 0 or t_rise_80 < t_rise_20

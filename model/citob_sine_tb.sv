@@ -6,6 +6,7 @@
 module citob_sine_tb;
 
     real    vdd            = 1.8;
+    logic   unity          = 1'b0;
     real    vpp            = 1.2;
     real    frequency      = 10e3;
     int     periods        = 3;
@@ -21,7 +22,7 @@ module citob_sine_tb;
     logic bias_en, amp_en, out_en, ready, valid;
 
     citob_model dut (
-        .clk(clk), .pd(pd), .por_n(por_n), .vin(vin), .vcm(vcm), .vout(vout),
+        .clk(clk), .pd(pd), .por_n(por_n), .unity(unity), .vin(vin), .vcm(vcm), .vout(vout),
         .bias_en(bias_en), .amp_en(amp_en), .out_en(out_en), .ready(ready), .valid(valid)
     );
 
@@ -38,6 +39,7 @@ module citob_sine_tb;
         realtime finish;
         realtime record_from;
         void'($value$plusargs("vdd=%f",            vdd));
+        void'($value$plusargs("unity=%b",          unity));
         void'($value$plusargs("vpp=%f",            vpp));
         void'($value$plusargs("frequency=%f",      frequency));
         void'($value$plusargs("periods=%d",        periods));

@@ -24,8 +24,9 @@ module citob_seq_tb;
     localparam int  NO_CHANGE   = -1;
     localparam int  MAX_EDGE    = 200;
 
-    localparam real VCM         = 0.9;
-    localparam real VIN_STEP    = 0.3;
+    localparam real VCM             = 0.9;
+    localparam real VIN_STEP        = 0.3;
+    localparam real LEVEL_TOLERANCE = 0.005;
 
     typedef enum {BY_PD, BY_POR} source_t;
 
@@ -69,12 +70,13 @@ module citob_seq_tb;
     always @(posedge clk) clock_edges++;
 
     // ---- Model and sequencer ----
-    // The model holds UNITY low. The bare sequencer beside it shares its
-    // clock and resets and takes the bench's UNITY.
+    // The bare sequencer beside the model shares its clock, resets and
+    // UNITY, and shows unity_sync, which the model keeps inside.
     citob_model dut (
         .clk     (clk),
         .pd      (pd),
         .por_n   (por_n),
+        .unity   (unity),
         .vin     (vin),
         .vcm     (vcm),
         .vout    (vout),
@@ -181,6 +183,18 @@ module citob_seq_tb;
         end
     endtask
 
+    // ---- Expected output level ----
+    function automatic string mode_name(input logic mode);
+        if (mode) return "follower";
+        return "inverting";
+    endfunction
+
+    function automatic real level_error(input logic mode);
+        real expected;
+        expected = mode ? vin : 2.0 * vcm - vin;
+        return (vout > expected) ? vout - expected : expected - vout;
+    endfunction
+
     // ---- Expected sequencer outputs ----
     // READY is low from DROP_EDGES edges after each change for MODE_EDGES
     // edges. unity_sync is UNITY as it stood at the edge before.
@@ -233,7 +247,8 @@ module citob_seq_tb;
                 check_output("bias_en", bias_en, edge_number >= BIAS_EDGE,  edge_number);
                 check_output("amp_en",  amp_en,  edge_number >= AMP_EDGE,   edge_number);
                 check_output("out_en",  out_en,  edge_number >= OUT_EDGE,   edge_number);
-                check_output("ready",   ready,   edge_number >= READY_EDGE, edge_number);
+                check_output("ready",   ready,
+                             expected_ready(edge_number, first_change, second_change), edge_number);
 
                 check_output("sequencer bias_en", seq_bias_en, edge_number >= BIAS_EDGE, edge_number);
                 check_output("sequencer amp_en",  seq_amp_en,  edge_number >= AMP_EDGE,  edge_number);
@@ -243,9 +258,16 @@ module citob_seq_tb;
                 check_output("unity_sync",        unity_sync,
                              expected_mode(edge_number), edge_number);
 
-                if (ready === 1'b1)
+                // With READY high OUT must sit at the level of the mode that
+                // unity_sync names, within the gain error of the inverting
+                // mode at 0.3 V from VCM.
+                if (ready === 1'b1) begin
                     check(valid === 1'b1, $sformatf("ready is high with valid %b after edge %0d",
                                                     valid, edge_number));
+                    check(level_error(unity_sync) < LEVEL_TOLERANCE,
+                          $sformatf("OUT is %.4f V in the %s mode after edge %0d", vout,
+                                    mode_name(unity_sync), edge_number));
+                end
 
                 if (edge_number == READY_EDGE)
                     check(valid_rose, "valid did not rise before ready");
@@ -323,10 +345,11 @@ module citob_seq_tb;
         wake(150,       BY_PD,  VCM - VIN_STEP, 1'b0, 90,        105,       1'b0);
         wake(150,       BY_POR, VCM + VIN_STEP, 1'b0, 100,       101,       1'b0);
 
-        // Changes within the wake: before OUT_EN, on the last edge that
-        // leaves the count running, the first that restarts it, and after
-        // OUT_EN.
+        // Changes within the wake: in the synchroniser, while the bias
+        // starts, before OUT_EN, on the last edge that leaves the count
+        // running, the first that restarts it, and after OUT_EN.
         wake(LAST_EDGE, BY_PD,  VCM + VIN_STEP, 1'b0, 1,         NO_CHANGE, 1'b0);
+        wake(LAST_EDGE, BY_PD,  VCM - VIN_STEP, 1'b0, 10,        NO_CHANGE, 1'b1);
         wake(120,       BY_PD,  VCM - VIN_STEP, 1'b0, 30,        60,        1'b1);
         wake(LAST_EDGE, BY_PD,  VCM + VIN_STEP, 1'b0, 40,        NO_CHANGE, 1'b0);
         wake(LAST_EDGE, BY_PD,  VCM - VIN_STEP, 1'b0, 41,        NO_CHANGE, 1'b0);
