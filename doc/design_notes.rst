@@ -624,6 +624,44 @@ fabe8ac). The quiescent row is met at every level (261.0 uA at worst
 against 400 uA), and the added current stays open for the input stage's
 redesign.
 
+6.16 Follower slew across the handover
+--------------------------------------
+
+With UNITY high a 1.2 V output step slews at 1.08 to 1.52 V/us rising and
+1.29 to 1.74 V/us falling over the five corners, against 2.35 to 3.45 V/us
+in the inverting mode. The follower's second pair of Miller capacitors
+doubles the compensation for its feedback factor of 1, and the stage's
+tail is the same, so the rate falls by more than half. The rising edge
+also slows below 0.5 V/us for about 30 ns as OUT passes mid-supply and
+then overshoots its final level by 23 mV (ss_cold) to 60 mV (ff_cold,
+50 pF). There the tail moves from the PMOS pair, which feeds the folding
+nodes directly, to the NMOS pair, whose current reaches them only through
+the two mirrors. On the falling edge the tail moves the other way, onto
+the direct path, and that edge shows neither. The figures are
+from the slew and settle benches with UNITY high in a signoff sim run of
+commit e0ef71b on the extracted core, whose settling records were read at
+tt, ss_cold and ff_cold. The slew rows of the follower are printed for the
+datasheet, model_slew keeps the 2 V/us of the inverting mode, and the
+pause is left to the input stage's redesign.
+
+6.17 Operating points of the model's loop fits
+----------------------------------------------
+
+Each level of the loop fits in model/fit/loop.inc and follow_loop.inc
+needs its own operating point with the loop closed at DC, and the direct
+Newton fails there at every corner. At the cold corners gmin stepping
+fails too, and source stepping or, at some levels of ss_cold, the
+transient fallback finds it, so the follower's fit takes 25 s at the hot
+corners and 72 to 87 s when cold. Going straight to source stepping
+(``.options noopiter gminsteps=0``) halved the time at ff_cold with
+figures equal to five digits, but at ss_cold source stepping then failed at
+more levels, and the transient fallback gave loop gains up to 8.6 % off and
+uneven from level to level (0.1 to 0.36 V of input). The option was taken
+out again, and the fits keep ngspice's default order. These figures come
+from two signoff sim runs of the model bench on the tree that became
+commit e0ef71b, one with the option and one without, and from ngspice
+runs of the ff_cold decks in their run folders.
+
 7 Sign-off time
 ===============
 
