@@ -87,32 +87,43 @@ set follow_slew_run [simulate follow_slew]
 set follow_thd_run  [simulate follow_thd]
 set follow_mode_run [simulate follow_mode]
 
+# ---- Ramp records ----
+# wrdata writes time and value for each vector, so each line holds the
+# ramp's time, IN, the time again and OUT.
+proc read_ramp {name} {
+    global folder
+    set file [file join $folder $name]
+    if {![file readable $file]} {
+        fail "the fit wrote no $name"
+    }
+    set channel [open $file r]
+    set points {}
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+            close $channel
+            fail "$name holds a line that can't be read: $line"
+        }
+        lappend points [lindex $fields 0] [lindex $fields 1] [lindex $fields 3]
+    }
+    close $channel
+    return $points
+}
+
 # ---- DC transfer ----
 # OUT - VCM is fitted by a cube in x = VIN - VCM over the 1.2 Vpp range and
 # a little beyond, from the ramp's samples. The model's loop makes
-# y = gain*x, so the square and cube terms are rewritten in y. wrdata
-# writes time and value for each vector.
-if {![file readable [file join $folder dc.dat]]} {
-    fail "the DC fit wrote no dc.dat"
-}
-set channel [open [file join $folder dc.dat] r]
+# y = gain*x, so the square and cube terms are rewritten in y.
 set samples {}
-while {[gets $channel line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} {
-        continue
-    }
-    if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
-        close $channel
-        fail "dc.dat holds a line that can't be read: $line"
-    }
-    lassign $fields time input - output
+foreach {time input output} [read_ramp dc.dat] {
     set x [expr {$input - $half}]
     if {$time > 20e-6 && $time < 1.02e-3 && abs($x) <= 0.65} {
         lappend samples $x [expr {$output - $half}]
     }
 }
-close $channel
 if {[llength $samples] < 80} {
     fail "the DC fit holds [expr {[llength $samples] / 2}] points within 0.65 V of VCM"
 }
@@ -174,6 +185,17 @@ if {$pm_deg >= 89.0} {
     set p2_hz [expr {$crossing / $slope}]
 }
 
+# Rows of level about VCM and |T|, written as |T| over its value at VCM
+proc write_ratio_table {rows file} {
+    set state [list [dict keys $rows] [dict values $rows] 0]
+    set at_rest [measure::sample state 0.0]
+    set channel [open $file w]
+    foreach {level ratio} $rows {
+        puts $channel [format "%.6f %.6f" $level [expr {$ratio / $at_rest}]]
+    }
+    close $channel
+}
+
 # Gain ratio against level, normalised at VCM. Each row's IN level is
 # mapped to OUT by the fitted DC transfer.
 set levels [dict get $loop_run levels]
@@ -191,37 +213,17 @@ foreach {input ratio} $levels {
     set previous $y
     lappend rows $y $ratio
 }
-set state [list [dict keys $rows] [dict values $rows] 0]
-set at_rest [measure::sample state 0.0]
 set table [file join $folder gain_table.dat]
-set channel [open $table w]
-foreach {y ratio} $rows {
-    puts $channel [format "%.6f %.6f" $y [expr {$ratio / $at_rest}]]
-}
-close $channel
+write_ratio_table $rows $table
 
 # ---- Follower transfer ----
 # OUT - IN over the ramp, averaged in 5 mV bins of IN, is the follower's
 # DC error at each input level: each pair's offset, the step between them
 # and the loop's error near the rails. The model adds it at the input.
-set follow_dat [file join $folder follow_dc.dat]
-if {![file readable $follow_dat]} {
-    fail "the follower's DC fit wrote no follow_dc.dat"
-}
 set bin_width 0.005
-set channel [open $follow_dat r]
 array set bin_sum {}
 array set bin_count {}
-while {[gets $channel line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} {
-        continue
-    }
-    if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
-        close $channel
-        fail "follow_dc.dat holds a line that can't be read: $line"
-    }
-    lassign $fields time input - output
+foreach {time input output} [read_ramp follow_dc.dat] {
     if {$time < 20e-6 || $time > 4.02e-3 || $input < 0.02 || $input > $vdd - 0.02} {
         continue
     }
@@ -234,7 +236,6 @@ while {[gets $channel line] >= 0} {
     set bin_sum($bin) [list [expr {$x_sum + $input - $half}] [expr {$error_sum + $output - $input}]]
     incr bin_count($bin)
 }
-close $channel
 set follow_rows {}
 foreach bin [lsort -integer [array names bin_count]] {
     lassign $bin_sum($bin) x_sum error_sum
@@ -289,14 +290,8 @@ foreach {input ratio} $levels {
     set previous $x
     lappend rows $x $ratio
 }
-set state [list [dict keys $rows] [dict values $rows] 0]
-set at_rest [measure::sample state 0.0]
 set follow_table [file join $folder follow_gain_table.dat]
-set channel [open $follow_table w]
-foreach {x ratio} $rows {
-    puts $channel [format "%.6f %.6f" $x [expr {$ratio / $at_rest}]]
-}
-close $channel
+write_ratio_table $rows $follow_table
 
 # ---- Mode change ----
 # The tails change over a few nanoseconds after the analog UNITY edge. The
