@@ -9,33 +9,40 @@ CITOB class-AB analog pad driver
 1 Description
 =============
 
-CITOB drives an on-chip analog signal off a SKY130 die. It is an inverting
-amplifier of gain -1 that takes a signal about mid-supply and drives 1.2 Vpp
-into 10 kOhm in parallel with 20 pF with THD below -80 dB at every corner.
-A floating complementary pair in the folded cascode sets both output gate
-drives and holds the output stage's quiescent current in a translinear loop.
-In power-down the output is at high impedance and the supply current stays
-below 1 uA. A wake-up sequencer releases the bias, the amplifier and the
-output in turn on fixed clock counts and raises READY once the output is
-valid.
+CITOB drives an on-chip analog signal off a SKY130 die. With UNITY low it is
+an inverting amplifier of gain -1 that takes a signal about mid-supply and
+drives 1.2 Vpp into 10 kOhm in parallel with 20 pF with THD below -80 dB at
+every corner. A floating complementary pair in the folded cascode sets both
+output gate drives and holds the output stage's quiescent current in a
+translinear loop. With UNITY high the same pins make a unity-gain follower of
+IN, whose complementary input stage works from rail to rail, with THD below
+-72 dB at 1.2 Vpp. In power-down the output is at high impedance and the
+supply current stays below 1 uA. A wake-up sequencer releases the bias, the
+amplifier and the output in turn on fixed clock counts and raises READY once
+the output is valid, and drops READY while a change of UNITY settles.
 
 .. code-block:: text
 
-                 20k Rin            20k Rf
-      IN  ---/\/\/---+---------/\/\/----------+
-                     |                         |
-                     |  INM   citob_core       |
-                     +----|-\  PMOS LVT pair ->|
-      VCM ----------------|+/  NMOS folded     +------------ OUT
-                             |  cascode, class-AB
-                             |  pair, CS output,
-      IREF -> citob_bias ====+  Miller Cc + Rz
-               VBP VCP VCN VBN
-                  ^ BIAS_EN    ^ AMP_EN  ^ OUT_EN
-                  |            |         |
-      CLK  ---> citob_seq ---------------------------------> READY
-      PD   --->    ^ POR_N
-      VDD  ---> citob_por
+                 20k Rin             20k Rf
+   IN  --+-----/\/\/-----+-------/\/\/---------+
+         |               |                     |
+         |               |  INM  citob_core    |
+         |               +--|-\  PMOS LVT   -->|
+         |      VCM --------|+/  pair          |
+         |                       (UNITY low)   +------ OUT (10k || 20 pF)
+         +------------------|+\  follower   -->|
+                    OUT ----|-/  PMOS and NMOS
+                                 LVT pairs (UNITY high)
+                  both into one NMOS folded cascode, class-AB pair,
+                  CS output, Miller Cc + Rz
+
+   IREF  ---> citob_bias  (VBP VCP VCN VBN)
+                 ^ BIAS_EN      ^ AMP_EN    ^ OUT_EN
+                 |              |           |
+   CLK   ---> citob_seq (SystemVerilog) -----------------> READY
+   PD    --->    ^ POR_N
+   UNITY --->    |          (UNITY synchronised to CLK)
+   VDD   ---> citob_por
 
 2 Pins
 ======
@@ -135,19 +142,42 @@ Every figure of this datasheet holds over the conditions below.
      - 20
      - 50
      - pF
+   * - IN level, inverting mode, THD of -60 dB at every corner
+     - VCM - 0.76
+     -
+     - VCM + 0.76
+     - V
+   * - IN level, follower mode
+     - 0
+     -
+     - VDD
+     - V
+   * - UNITY, time between changes while awake, READY back between them
+     - 3.2
+     -
+     -
+     - us
+
+UNITY is a static mode select. It may change at any time, awake or in
+power-down, and READY is low while the change settles (section 6).
 
 4 Electrical characteristics
 ============================
 
-The table gives each figure's least, typical and greatest value over the
+Each table gives a figure's least, typical and greatest value over the
 five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 C and 85 C, slow devices, high resistance and capacitance), and
 ff_cold and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 Typical is tt. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
 parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from the
 named bench of ``signoff/citob.toml`` on the extracted core with the other
-blocks as schematics, with UNITY low, in the clean-clone CI run of commit
-333daaa (section 9).
+blocks as schematics.
+
+4.1 Inverting mode
+------------------
+
+The figures below are those of UNITY low, from the clean-clone CI run of
+commit 333daaa (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -358,33 +388,269 @@ microsecond before the step. PSRR at 1 kHz is bounded at 70 dB at every
 corner since the floating pair's left-branch copy was narrowed, which keeps
 the left branch driven at ff_hot (design review, G1).
 
+4.2 Follower mode
+-----------------
+
+The figures below are those of UNITY high, from a ``signoff sim`` run of
+commit e0ef71b on the benches named (section 9). The limits are the
+project's own for this mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, netlist
+   * - THD, 10 kHz, 1.2 Vpp
+     - -79.7
+     - -76.5
+     - -72.4
+     - dB
+     - -70 max
+     - thd, extracted
+   * - THD, 10 kHz, 1.4 Vpp
+     - -80.2
+     - -77.2
+     - -71.3
+     - dB
+     -
+     - thd, extracted
+   * - THD, 20 kHz, 1.2 Vpp
+     - -73.3
+     - -70.2
+     - -66.3
+     - dB
+     -
+     - thd, extracted
+   * - THD, 10 kHz, 1.2 Vpp, worst of 30 mismatch samples at ss_cold,
+       ss_hot and ff_hot
+     -
+     -
+     - -60.16
+     - dB
+     - -60 max
+     - thd, extracted
+   * - Offset, OUT - IN at VCM, nominal
+     - -0.105
+     - -0.033
+     - -0.009
+     - mV
+     -
+     - follow_offset, extracted
+   * - Offset, sigma (30 samples)
+     -
+     - 1.45
+     -
+     - mV
+     -
+     - follow_offset, extracted
+   * - Offset step between the pairs at the handover, sigma (30 samples)
+     -
+     - 1.14
+     -
+     - mV
+     - 0.7 max, open
+     - follow_offset, extracted
+   * - Offset shift, IN from 0.2 V to VDD - 0.2 V, nominal
+     - 0.055
+     - 0.068
+     - 0.352
+     - mV
+     - 1 max
+     - follow_offset, extracted
+   * - Input range with the input stage's gm within 15 % of its mean
+     - 0 to VDD
+     - 0 to VDD
+     - 0 to VDD
+     - V
+     -
+     - follow_op, schematic
+   * - Input stage's gm spread, IN from 0 to VDD
+     - 0.060
+     - 0.085
+     - 0.104
+     -
+     - 0.15 max
+     - follow_op, schematic
+   * - Handover, from VDD/2
+     - 6.4
+     - 15.9
+     - 23.8
+     - mV
+     -
+     - follow_op, schematic
+   * - Phase margin, 50 pF, worst of nine inputs from 0.2 V to VDD - 0.2 V
+     - 61.8
+     - 65.9
+     - 68.5
+     - deg
+     - 55 min
+     - follow_loop, extracted
+   * - Gain margin, 50 pF, worst of nine inputs
+     - 14.0
+     - 15.8
+     - 17.0
+     - dB
+     - 10 min
+     - follow_loop, extracted
+   * - Loop crossover spread over nine inputs, from the mean
+     - 0.068
+     - 0.068
+     - 0.080
+     -
+     - 0.15 max
+     - follow_loop, extracted
+   * - Slew rate, rising, 20% to 80% of a 1.2 V step
+     - 1.08
+     - 1.29
+     - 1.52
+     - V/us
+     -
+     - slew, extracted
+   * - Slew rate, falling
+     - 1.29
+     - 1.53
+     - 1.74
+     - V/us
+     -
+     - slew, extracted
+   * - Settling to 0.1% of a rising 1.2 V step, 20 pF
+     - 950
+     - 1108
+     - 1288
+     - ns
+     -
+     - settle, extracted
+   * - Settling to 0.1% of a rising 1.2 V step, 50 pF
+     - 922
+     - 1086
+     - 1276
+     - ns
+     -
+     - settle, extracted
+   * - Output noise, 100 Hz to 1 MHz, IN at VCM
+     - 32.7
+     - 37.2
+     - 40.6
+     - uVrms
+     -
+     - noise, extracted
+   * - PSRR, VDD to OUT, 1 kHz
+     - 71.5
+     - 73.3
+     - 75.6
+     - dB
+     -
+     - psrr, extracted
+   * - Supply current, IN at VCM
+     - 184
+     - 227
+     - 271
+     - uA
+     -
+     - iq, extracted
+   * - Supply current, IN at VCM - 0.3 V and VCM + 0.3 V, tt
+     - 203
+     -
+     - 261
+     - uA
+     - 400 max
+     - iq, extracted
+   * - Supply current added to the inverting mode's, IN at VCM + 0.3 V, tt
+     -
+     - 59.4
+     -
+     - uA
+     - 40 max, open
+     - iq, extracted
+   * - Supply current in power-down, whole IP, ff_hot
+     -
+     -
+     - 0.127
+     - uA
+     - 1 max
+     - pd, extracted, sequencer as kit cells
+   * - Model THD against the transistors, 1.2 Vpp
+     - 0.35
+     - 0.35
+     - 1.79
+     - dB
+     - 6 max
+     - model, model and extracted
+
+The offset is read on a slow ramp of IN and holds the ramp's lag of about
+20 uV. The input stage's gm is a device quantity, so it is read on the
+schematic, whose DC operating point the capacitance-only extraction leaves
+unchanged. Two items stay open for the input stage's redesign and are
+listed in ``signoff/pending``: the offset step, which sets the THD under
+mismatch, and the current added above the handover, where the NMOS pair's
+current flows through the mirrors as well. The follower slews at less than
+half the inverting mode's rate, since its Miller capacitance is doubled,
+and its rising edge pauses for about 30 ns at the handover and then
+overshoots by 23 to 60 mV (design notes 6.16). The settling rows take that
+rising edge. The mismatch THD and the power-down current are those of the
+clean-clone CI run of commit fabe8ac.
+
 5 Typical curves
 ================
 
 Each curve is a PNG drawn by a gnuplot script in ``doc/curves/`` from data
-written by ``make curves`` (tt, extracted core) or ``make sweep`` (the model
-at every corner). The pictures are generated and committed with their
-scripts.
+written by ``make curves`` (tt, extracted core, or the schematic where a
+caption says so) or ``make sweep`` (the model at every corner). The
+pictures are generated and committed with their scripts.
 
 .. figure:: thd_sweep.png
 
-   THD at 10 kHz against amplitude. The lines are the model fitted at each
-   corner and the points are the transistors with the extracted core, at
-   1.2 Vpp and 1.4 Vpp.
+   Inverting mode, THD at 10 kHz against amplitude. The lines are the model
+   fitted at each corner and the points are the transistors with the
+   extracted core, at 1.2 Vpp and 1.4 Vpp.
+
+.. figure:: follow_thd_sweep.png
+
+   Follower mode, THD at 10 kHz against amplitude, model lines and
+   transistor points. The dashed lines are the model with its tables
+   bridged across the handover (within 0.15 V of VCM), so the gap between
+   a solid and a dashed line is the handover's part of the THD.
+
+.. figure:: follow_input.png
+
+   Follower input stage against IN with the output held at VDD/2: each
+   pair's transconductance and their sum (schematic), and the offset
+   OUT - IN on a slow ramp (extracted core).
+
+.. figure:: mode_change.png
+
+   UNITY changes while awake with IN at VCM + 0.3 V, with the sequencer in
+   d_cosim. READY falls on the second clock edge after each change and
+   rises 3.19 us after it.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase with 10 kOhm in parallel with 50 pF, loop broken at
-   the core's output.
+   the core's output, inverting mode.
 
 .. figure:: noise_density.png
 
-   Output noise density, 441.6 nV/rtHz at 1 kHz and 86.5 nV/rtHz at 100 kHz.
+   Output noise density, inverting mode, 441.5 nV/rtHz at 1 kHz and
+   86.4 nV/rtHz at 100 kHz.
 
 .. figure:: wake.png
 
    Wake-up from PD release with IN at VCM + 0.6 V, with the sequencer in
    d_cosim.
+
+The model's sweep (``doc/records/sweep.txt``) shows where the handover
+sets the follower's THD. Up to 1.4 Vpp the fitted model lies 1.3 to 36 dB
+above the bridged one at every corner, so the handover sets the THD there.
+At ss_cold and ss_hot, where VDD is 1.62 V, the two meet from 1.5 Vpp on
+and the THD rises to -55.2 and -50.9 dB at 1.6 Vpp, since OUT then
+reaches the clipping levels. At 1.4 Vpp, which no fit uses, the model is
+within 1.9 dB of the transistors in both modes.
 
 6 Power-down and wake-up
 ========================
@@ -439,10 +705,61 @@ worst, with the 1.2 V move between the two modes' levels at ss_cold
 (mode_change bench).
 A change during a wake before the count reaches 40 (OUT_EN) leaves the wake
 as it is, and one after it restarts the count at 40, which lengthens the
-wake by up to 3.0 us.
+wake by up to 3.0 us. A change in power-down takes effect at the next wake.
+The table gives the mode change's timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 10 8 16
+
+   * - Interval
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - UNITY to READY low
+     - 2
+     - 2
+     - 2
+     - edges
+     - mode_change
+   * - UNITY to READY high again
+     - 3.19
+     - 3.19
+     - 3.19
+     - us
+     - mode_change
+   * - Analog UNITY edge to OUT leaving its level by 10 mV
+     - 4.6
+     - 6.9
+     - 28.4
+     - ns
+     - model fit
+   * - Analog UNITY edge to OUT within 1 mV, 0.6 V move, to the follower
+     - 0.51
+     - 0.59
+     - 0.83
+     - us
+     - model fit
+   * - The same, back to the inverting mode
+     - 0.33
+     - 0.40
+     - 0.60
+     - us
+     - model fit
+
+The first two rows are from the clean-clone CI run of commit fabe8ac, the
+others from the transistor decks of the model's fit in ``make spectrum`` on
+commit e0ef71b, where the real-number model gives 0.49 to 0.78 us and 0.34
+to 0.44 us for the same moves. The "Analog UNITY edge" is the
+synchronised copy that the sequencer gives the analog blocks.
 
 7 Application notes
 ===================
+
+7.1 Inverting mode
+------------------
 
 VCM drives MOS gates only and carries no DC current. Its source impedance
 adds its own thermal noise to OUT with the noise gain of 2, about 26 uVrms
@@ -459,6 +776,28 @@ The load is rated at 10 kOhm or more to VDD/2 and up to 50 pF. A load
 returned to VSS or VDD draws DC current through the output devices and
 shifts the clipping levels, and it has not been characterised. The output
 holds 1.2 Vpp at THD below -80 dB at every corner, and 1.4 Vpp below -75 dB.
+
+7.2 Follower mode
+-----------------
+
+With UNITY high, IN drives MOS gates and the 20 kOhm input resistor, which
+carries no current while OUT follows IN, so the source sees a high
+impedance at DC. VCM still sets the handover between the input pairs, so
+it must be present in this mode too. The input may reach either rail, and
+OUT follows it to within 4 to 6 mV of VDD and 7 to 19 mV of VSS (the model
+fit's DC ramp with IN at each rail).
+
+Every input crossing mid-supply moves the input stage's tail from one pair
+to the other. The step of offset between the pairs (1.14 mV sigma) and the
+transconductance's bump at the handover set the THD, about -76 dB at tt and
+-60 dB in the worst of 30 mismatch samples. With its tables bridged across
+the handover the model gives 1.3 to 36 dB less THD up to 1.4 Vpp, so a
+signal that stays more than 0.15 V on one side of VCM can be expected to
+distort less. That case has not been simulated on the transistors. The
+follower slews at 1.08 V/us at
+worst, so a full 1.2 Vpp sine stays below its slew limit up to about
+290 kHz. The supply current rises with IN above mid-supply, by 59 uA at
+VCM + 0.3 V at tt.
 
 8 Layout
 ========
@@ -482,21 +821,32 @@ and the power-down figure simulates its Yosys mapping as kit cells.
 9 Sources of the figures
 ========================
 
-Section 4 gives the inverting mode of the present circuit, with the
+Section 4.1 gives the inverting mode of the present circuit, with the
 follower's stage idle, from the clean-clone CI run of commit 333daaa, whose
 ``make test`` took 831 s and ended SIGNOFF PASS for citob_core and
 citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
 as its one open row. The power-down rows are the exception. They come from
-the clean-clone CI run of commit fabe8ac, where
-the pd bench wakes the IP with the sequencer as kit cells before
-power-down and averages the supply current over 100 us. The offset's
-sigma is 1.90 mV in the CI run of commit 333daaa; the extracted core draws one mismatch value a device, and the draws
-moved with the follower's devices (2.07 mV in the CI run of commit
-c3fc467, and 1.99 mV over 200 samples at tt there). The follower's figures
-are in the README (section 1).
-The curves of section 5 were committed with commit 04d8936, before the
-follower stage was added. The model curves and ``doc/records/`` come from
-``make sweep`` and ``make spectrum`` on commit 4cbe8fc, with only README
-edits uncommitted, which the records note. The noise figure is the ``.noise`` analysis of the
-amplifier with its enables held static, as ngspice has no periodic noise
-analysis, so it is an estimate for the clocked system.
+the clean-clone CI run of commit fabe8ac, where the pd bench wakes the IP
+with the sequencer as kit cells before power-down and averages the supply
+current over 100 us. The offset's sigma is 1.90 mV in the CI run of commit
+333daaa. The extracted core draws one mismatch value a device, and the draws
+moved with the follower's devices (2.07 mV in the CI run of commit c3fc467,
+and 1.99 mV over 200 samples at tt there).
+
+Section 4.2 comes from ``signoff sim`` runs of commit e0ef71b without
+mismatch samples, on the benches thd, follow_loop, slew, settle, noise,
+psrr and iq of ``signoff/citob.toml``, follow_offset with its 30 samples,
+and follow_op of ``signoff/citob_schematic.toml``. The worst figure of
+each follower row that the README quotes from the clean-clone CI run of
+commit fabe8ac comes out the same to the printed digits, since the circuit
+did not change. The mismatch THD and the power-down current are taken
+from that CI run, as section 4.2 says.
+The model's agreement row and the mode change's analog timing come from
+the model fit of ``make spectrum`` on commit e0ef71b.
+
+The curves of section 5 were drawn by ``make curves`` on commit 43df524.
+``doc/records/`` comes from ``make sweep`` and ``make spectrum`` on commit e0ef71b, whose only
+uncommitted changes were the two sweep plots' gnuplot scripts, which the
+records note as uncommitted changes. The noise figures are the ``.noise``
+analysis of the amplifier with its enables held static, as ngspice has no
+periodic noise analysis, so they are estimates for the clocked system.

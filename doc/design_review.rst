@@ -370,52 +370,79 @@ circuits. Extraction costs up to 1.8 degrees of phase margin (ff_hot) and
 7 Model, logic and planted faults
 =================================
 
-The real-number model, the sequencer's bench and flow, and the planted
-faults were run in the ``make test`` run of commit 4cbe8fc that the
-datasheet quotes. The model is fitted at each corner by ``model/fit.tcl``
-from its own transistor runs on the extracted core (slow-ramp transfer, loop
-gain at rest and at 33 output levels, a 1.2 V step, the bias start and the
-1.2 Vpp sine), and no harmonic of the judged sine enters the fit. The table
-gives the model's agreement at each corner.
+The real-number model covers both modes. It is fitted at each corner by
+``model/fit.tcl`` from its own transistor runs on the extracted core. For
+the inverting mode these are the slow-ramp transfer, the loop gain at rest
+and at 33 output levels, a 1.2 V step and the bias start. For the follower
+they are the transfer over the whole input range (each pair's offset and
+the step between them, in 5 mV bins), the loop gain at rest and at 49
+input levels (the transconductance across the handover), a 1.2 V step
+and a UNITY change each way. The 1.2 Vpp sine of each mode is run only
+for the comparison, and no harmonic of it enters the fit. The table gives
+the model's agreement at each corner in the model fit of ``make spectrum``
+on commit e0ef71b, whose inverting figures equal those of the CI runs to
+0.03 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 12 14 14 12 14 14 12 8
 
    * - Corner
-     - THD, model
-     - THD, transistors
+     - Inverting, model
+     - Inverting, transistors
+     - Difference
+     - Follower, model
+     - Follower, transistors
      - Difference
      - Limit
    * - tt
-     - -97.75 dB
-     - -96.22 dB
-     - 1.54 dB
+     - -97.35 dB
+     - -95.85 dB
+     - 1.50 dB
+     - -76.84 dB
+     - -76.49 dB
+     - 0.35 dB
      - 6 dB
    * - ss_cold
-     - -84.50 dB
-     - -83.86 dB
-     - 0.64 dB
+     - -84.27 dB
+     - -83.59 dB
+     - 0.68 dB
+     - -81.46 dB
+     - -79.67 dB
+     - 1.79 dB
      - 6 dB
    * - ss_hot
-     - -90.24 dB
-     - -90.50 dB
-     - 0.26 dB
+     - -89.93 dB
+     - -90.12 dB
+     - 0.19 dB
+     - -73.15 dB
+     - -72.38 dB
+     - 0.77 dB
      - 6 dB
    * - ff_cold
-     - -100.38 dB
-     - -98.66 dB
-     - 1.72 dB
+     - -100.14 dB
+     - -98.57 dB
+     - 1.57 dB
+     - -78.87 dB
+     - -79.30 dB
+     - 0.43 dB
      - 6 dB
    * - ff_hot
-     - -99.55 dB
-     - -98.09 dB
-     - 1.46 dB
+     - -97.97 dB
+     - -96.44 dB
+     - 1.52 dB
+     - -74.02 dB
+     - -73.04 dB
+     - 0.97 dB
      - 6 dB
 
-At 1.4 Vpp, which no fit uses, ``make sweep`` gives the model within 1.8 dB
-of the transistors' thd bench at every corner (ff_cold: -99.3 dB against
--97.6 dB, ss_hot: -74.8 dB against -75.8 dB). The sequencer and its checks
+At 1.4 Vpp, which no fit uses, ``make sweep`` on the same commit gives the
+model within 1.6 dB of the transistors' thd bench in the inverting mode
+and within 1.9 dB in the follower mode at every corner (follower, ss_cold:
+-82.14 dB against -80.22 dB). After a UNITY change the model's OUT is within
+1 mV of its new level 0.49 to 0.78 us after the analog edge going to the
+follower and 0.34 to 0.44 us going back, against 0.51 to 0.83 us and 0.33
+to 0.60 us for the transistors' fit decks. The sequencer and its checks
 gave these results.
 
 .. list-table::
@@ -425,18 +452,51 @@ gave these results.
    * - Check
      - Result
      - Run
-   * - Self-checking bench around the model
-     - 3,799 checks, 0 failures
-     - seq bench (row seq_bench)
-   * - Reset test in Icarus
-     - 4,800 output samples, 0 unknown, 0 high
-     - seq bench (rows seq_reset, seq_reset_low)
+   * - Self-checking bench around the model, both modes
+     - 20,666 checks, 0 failures
+     - seq bench (row seq_bench), signoff sim on commit 43df524
+   * - Reset test in Icarus, UNITY high under reset
+     - 6,000 output samples, 0 unknown, 0 high
+     - seq bench (rows seq_reset, seq_reset_low), the same run
    * - Stock flow, sky130hd, slow and fast corners, 5% derate
-     - setup slack 77.653 ns, hold slack 0.159 ns, 0 violations
-     - flow bench (rows flow_setup, flow_hold, flow_violations)
+     - setup slack 77.87 ns, hold slack 0.145 ns, 0 violations
+     - flow bench (rows flow_setup, flow_hold, flow_violations), clean-clone
+       CI run of commit fabe8ac
    * - Leakage with PD high, ff 100 C 1.95 V Liberty
-     - 0.47 uA
-     - flow bench (row pd_logic_leakage, reported)
+     - 0.5486 uA
+     - flow bench (row pd_logic_leakage, reported), the same CI run
+
+The self-checking bench drives the model and a bare sequencer with the
+same clock, resets and UNITY, and checks every output on every edge. It
+covers UNITY as the table below lists. The model's READY is held to the
+count of each change, and whenever READY is high the model's OUT must sit
+within 5 mV of the level of the mode that unity_sync names (IN - VCM is
+0.3 V, so the two modes' levels are 0.6 V apart). In a copy of the bench
+with the model's UNITY tied low, that check failed 487 times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - UNITY case
+     - Edges of the wake at which UNITY changes
+   * - Change in power-down
+     - halfway through each reset hold between wakes, so wakes start in
+       both modes
+   * - Change in the synchroniser
+     - edge 1
+   * - Change while the bias starts
+     - edge 10
+   * - Change while the amplifier starts, before OUT_EN, then after OUT_EN
+       and before READY
+     - edge 30, with a second change at 60
+   * - Change on the last edge that leaves the count running, and the first
+       that restarts it
+     - edges 40 and 41
+   * - Change while awake, both ways
+     - edges 90 and 130, 90 alone with PD after it
+   * - Second change while READY is low, and two on adjacent edges
+     - edges 90 and 105, 100 and 101 (POR_N after)
 
 Each planted fault is a patch that the sign-off applies to a copy. The
 table gives each with the row that caught it in the same run.

@@ -6,7 +6,9 @@ the die, at 1.2 Vpp into 10 kOhm in parallel with 20 pF, with THD of -60 dB or
 better. It powers down below 1 uA, and a SystemVerilog sequencer wakes it in a
 fixed number of clock cycles and raises READY once the output is valid.
 With UNITY high the same pins make a unity-gain follower of IN, with a
-rail-to-rail input stage of its own.
+rail-to-rail input stage of its own. A real-number SystemVerilog model of
+both modes with the sequencer, fitted at each corner from the transistors,
+runs the long amplitude sweeps and spectra.
 
 The amplifier is a folded cascode with a pfet_01v8_lvt input pair, a cascoded
 PMOS load and a common-source output pair. A floating complementary pair in the
@@ -87,7 +89,7 @@ ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 layout (capacitance only), with the other blocks as schematics. The rows in
 `signoff/citob_schematic.toml` read device quantities, so they run on the
 schematic. The datasheet (`doc/datasheet.rst`) gives least, typical and
-greatest values of the inverting mode, and the design review gives the
+greatest values of both modes, and the design review gives the
 inverting mode's rows before and after the follower stage was added.
 
 The specification's rows, all in the inverting mode (UNITY low):
@@ -165,6 +167,24 @@ The project's rows of the follower mode (UNITY high) and of the mode change:
 | UNITY change to READY high | 10 us max | extracted core | 3.192 us | ss_cold | met |
 | OUT move between the modes' levels | 500 mV min | extracted core | 599 and 1198 mV | ff_hot | met |
 
+The rows below were added with the model's follower mode and the
+datasheet's follower table. Their figures come from `signoff sim` runs of
+commit e0ef71b on the benches named (model fit of `make spectrum` for
+model_follow), not from a CI run. The figures of the rows above that
+those runs repeat came out the same to the printed digits.
+
+| Row | Limit | Netlist | Worst | Corner | Status |
+|-----|-------|---------|-------|--------|--------|
+| Model THD against the transistors, follower, 1.2 Vpp | 6 dB max | model, extracted core | 1.791 dB | ss_cold | met |
+| Slew rate, rising, 20% to 80% of a 1.2 V step (stretch) | none | extracted core | 1.081 V/us | ss_cold | printed |
+| Slew rate, falling (stretch) | none | extracted core | 1.287 V/us | ss_cold | printed |
+| Settling to 0.1% of a rising 1.2 V step, 20 pF (stretch) | none | extracted core | 1288 ns | ss_cold | printed |
+| Settling to 0.1% of a rising 1.2 V step, 50 pF (stretch) | none | extracted core | 1276 ns | ss_cold | printed |
+| Output noise, 100 Hz to 1 MHz (stretch) | none | extracted core | 40.57 uV | ss_hot | printed |
+| Offset at VCM, nominal (stretch) | none | extracted core | -0.1052 mV | ff_hot | printed |
+| Offset at VCM, sigma of 30 samples (stretch) | none | extracted core | 1.448 mV | tt | printed |
+| Quiescent supply current, IN at VCM (stretch) | none | extracted core | 270.8 uA | ff_hot | printed |
+
 One row is open: the follower's offset step between the pairs, after three
 recorded attempts on the present input stage (design notes 6.7, records in
 `doc/records/follow_step/`). `signoff/pending` lists it with its
@@ -215,6 +235,15 @@ runs for 623 s with the follower's 30 mismatch samples at three corners,
 and iq 4 runs for 110 s at three input levels. The other clocked benches
 made the same runs as in 333daaa: system 1,474 s, mode_change 682 s,
 startup 434 s and wake 403 s.
+
+The follower's rows of the model and the datasheet add runs that were
+timed outside CI, in `signoff sim` runs of the tree of commit e0ef71b
+beside other work: the model bench grows from 38 to 52 CPU s a corner to
+59 to 220 CPU s (most of it the follower's loop fit, whose operating
+points fall back to source stepping when cold, design notes 6.17), and
+the follower's datasheet rows add 5 slew runs (21 CPU s), 5 settle runs
+(45 CPU s), 5 noise runs (4 CPU s) and 4 iq runs (144 CPU s). The
+follower's offset sigma shares the 30 samples of follow_step.
 
 The table below gives the cost of each bench of `signoff/citob.toml` in
 four runs: a clean-clone run of commit 847d79f with `signoff run -j 6` on
@@ -275,10 +304,14 @@ tests of the THD and settling measurement and of the finger merge.
 
 Five more targets are too long for CI, and each writes what it made.
 `make sweep` fits the model at every corner and records THD from 0.1 to
-1.6 Vpp in `doc/records/sweep.txt`, with the transistors at 1.2 and 1.4 Vpp,
-and `make spectrum` records 64 coherent periods at 1.2 Vpp in
-`doc/records/spectrum.txt`. `make curves` writes the data of the datasheet's
-curves and draws them with gnuplot, and `make picture` redraws the layout
+1.6 Vpp in both modes in `doc/records/sweep.txt`, with the transistors at
+1.2 and 1.4 Vpp, and with the follower's model also run with its tables
+bridged across the handover. `make spectrum` records 64 coherent periods at
+1.2 Vpp in both modes in `doc/records/spectrum.txt`. `make curves` writes
+the data of the datasheet's curves (loop gain, noise density, wake, the
+follower's input stage and offset against IN, and a mode change) and draws
+them with gnuplot, together with both modes' sweeps from
+`doc/records/sweep.txt`, and `make picture` redraws the layout
 picture `doc/citob_core_layout.png` from the built GDS. `make crossings`
 runs the follower's shortest benches at sf and fs with 1.62 V, at -40 C and
 85 C, and records them in `doc/records/crossings.txt`.
