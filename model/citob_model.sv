@@ -197,6 +197,8 @@ module citob_model (
     real load_share;
     real x;
     real loop_ratio;
+    real rate;
+    real share;
     real vos;
     real error_in;
     real stage  = 0.0;
@@ -263,20 +265,21 @@ module citob_model (
                     // the leak's share is given back to the input.
                     loop_ratio = lookup(FOLLOW_GAIN, x, 1.0);
                     error_in   = x + vos - y + y / (follow_a0 * loop_ratio);
-                    change     = (follow_omega_u * loop_ratio * error_in - follow_omega_p1 * stage) * step_s;
+                    rate       = follow_omega_u * loop_ratio;
+                    change     = (rate * error_in - follow_omega_p1 * stage) * step_s;
                     change     = clip(change, -follow_slew_fall * 1e6 * step_s,
                                       follow_slew_rise * 1e6 * step_s);
-                    stage      = clip(stage + change, y_low, y_high);
-                    y          = clip(y + (stage - y) * follow_p2_share, y_low, y_high);
-                    vout       = vcm + y;
+                    share      = follow_p2_share;
                 end else begin
-                    error_in = -(ratio_rf * x + y) / (1.0 + ratio_rf);
-                    change   = (omega_u * lookup(GAIN, y, 1.0) * error_in - omega_p1 * stage) * step_s;
-                    change   = clip(change, -slew_fall * 1e6 * step_s, slew_rise * 1e6 * step_s);
-                    stage    = clip(stage + change, y_low, y_high);
-                    y        = clip(y + (stage - y) * p2_share, y_low, y_high);
-                    vout     = shape(y);
+                    error_in   = -(ratio_rf * x + y) / (1.0 + ratio_rf);
+                    rate       = omega_u * lookup(GAIN, y, 1.0);
+                    change     = (rate * error_in - omega_p1 * stage) * step_s;
+                    change     = clip(change, -slew_fall * 1e6 * step_s, slew_rise * 1e6 * step_s);
+                    share      = p2_share;
                 end
+                stage = clip(stage + change, y_low, y_high);
+                y     = clip(y + (stage - y) * share, y_low, y_high);
+                vout  = follower ? vcm + y : shape(y);
             end else begin
                 // High impedance: the load returns OUT to mid-supply, and
                 // the loop starts from wherever OUT is when OUT_EN rises.

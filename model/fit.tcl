@@ -172,18 +172,25 @@ set hd3_coeff [expr {$cube / ($gain * $gain * $gain)}]
 # beta is Rin/(Rin + Rf), from the fitted gain. The model's integrator
 # matches |T| at 10 kHz, and its second pole the phase margin at 20 pF.
 set pi [expr {acos(-1.0)}]
+
+# A two-pole loop of gain-bandwidth loop_gbw crosses over where its phase
+# margin sets the ratio of the crossover to the second pole.
+proc second_pole {loop_gbw pm_deg} {
+    global pi
+    if {$pm_deg >= 89.0} {
+        return 1e12
+    }
+    set slope [expr {tan((90.0 - $pm_deg) * $pi / 180.0)}]
+    set crossing [expr {$loop_gbw / sqrt(1.0 + $slope * $slope)}]
+    return [expr {$crossing / $slope}]
+}
+
 set beta [expr {1.0 / (1.0 - $gain)}]
 set t10k [expr {10.0 ** ([figure $loop_run t10k_db] / 20.0)}]
 set ugf_hz [expr {$t10k * 10e3 / $beta}]
 set a0_db [expr {[figure $loop_run t1_db] - 20.0 * log10($beta)}]
 set pm_deg [figure $loop_run pm_deg]
-if {$pm_deg >= 89.0} {
-    set p2_hz 1e12
-} else {
-    set slope [expr {tan((90.0 - $pm_deg) * $pi / 180.0)}]
-    set crossing [expr {$beta * $ugf_hz / sqrt(1.0 + $slope * $slope)}]
-    set p2_hz [expr {$crossing / $slope}]
-}
+set p2_hz [second_pole [expr {$beta * $ugf_hz}] $pm_deg]
 
 # Rows of level about VCM and |T|, written as |T| over its value at VCM
 proc write_ratio_table {rows file} {
@@ -268,13 +275,7 @@ set follow_t10k [expr {10.0 ** ([figure $follow_loop_run follow_t10k_db] / 20.0)
 set follow_ugf_hz [expr {$follow_t10k * 10e3}]
 set follow_a0_db [figure $follow_loop_run follow_t1_db]
 set follow_pm_deg [figure $follow_loop_run follow_pm_deg]
-if {$follow_pm_deg >= 89.0} {
-    set follow_p2_hz 1e12
-} else {
-    set slope [expr {tan((90.0 - $follow_pm_deg) * $pi / 180.0)}]
-    set crossing [expr {$follow_ugf_hz / sqrt(1.0 + $slope * $slope)}]
-    set follow_p2_hz [expr {$crossing / $slope}]
-}
+set follow_p2_hz [second_pole $follow_ugf_hz $follow_pm_deg]
 
 set levels [dict get $follow_loop_run follow_levels]
 if {[llength $levels] != 2 * 49} {

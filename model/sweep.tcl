@@ -136,6 +136,7 @@ if {$mode eq "sweep"} {
             lappend lines [format "%-8s failed: no fit at this corner, see the fit's log" $corner]
             continue
         }
+        set bridge_failed [catch {without_handover $corner} bridged_arguments]
         foreach unity {0 1} name {inverting follower} {
             for {set step 1} {$step <= 16} {incr step} {
                 set vpp [format %.1f [expr {0.1 * $step}]]
@@ -145,7 +146,11 @@ if {$mode eq "sweep"} {
                 }
                 set bridged none
                 if {$unity} {
-                    if {[catch {run_model $corner 1 $vpp 3 1 [without_handover $corner]} flat]} {
+                    if {$bridge_failed} {
+                        lappend lines [format "%-8s %-10s %-6s failed: %s" $corner $name $vpp $bridged_arguments]
+                        continue
+                    }
+                    if {[catch {run_model $corner 1 $vpp 3 1 $bridged_arguments} flat]} {
                         lappend lines [format "%-8s %-10s %-6s failed: %s" $corner $name $vpp $flat]
                         continue
                     }
