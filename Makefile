@@ -6,7 +6,7 @@ CONFIG  := signoff/citob.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl layout extracted picture curves crossings sim check test sweep spectrum clean
+.PHONY: all rtl layout extracted picture curves crossings budget sim check test sweep spectrum clean
 
 all: rtl
 
@@ -82,6 +82,18 @@ curves: rtl extracted
 	$(SIGNOFF) sim $(BUILD)/curves/citob_schematic_curves.toml follow_gm \
 	    --corner tt --out $(BUILD)/curves/schematic -j 2
 	for plot in doc/curves/*.gp; do gnuplot $$plot || exit 1; done
+
+# ---- Follower step budget ----
+# The deck is written from the core's schematic, so that every device of
+# the netlist is weighed. It runs on the schematic at tt.
+budget: benches/char/follow_step_budget.sp
+	mkdir -p $(BUILD)/budget
+	cat signoff/citob_schematic.toml benches/char/char_schematic.toml > $(BUILD)/budget/citob_budget.toml
+	$(SIGNOFF) sim $(BUILD)/budget/citob_budget.toml follow_step_budget --corner tt \
+	    --out $(BUILD)/budget/out -j 1
+
+benches/char/follow_step_budget.sp: circuits/citob_core.spice scripts/step_budget.py
+	python3 scripts/step_budget.py $< > $@
 
 # ---- Follower crossings ----
 # The follower's shortest benches run once at the skewed crossings of

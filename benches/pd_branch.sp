@@ -16,14 +16,6 @@ VIN     INSRC   0       {vdd/2}
 * Every device of the follower's stage whose source is on VDD
 .save @m.xdut.xcore.xmftsw.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xwfu.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmdl.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xcore.xmol.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xcore.xmdr.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xcore.xmor.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xcore.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xcore.xmcbu.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xdlup.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xdrup.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xcnup.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -35,14 +27,10 @@ let idd_block_na = -1e9*i(vdd)
 
 * ---- Share of the follower's stage ----
 * The current that VDD gives the follower's stage through the channels of
-* its devices with a source on VDD: the tail switch, the well and node
-* pull-ups, the mirrors and the cascode bias. At ff_hot nearly all of it
-* is the leakage of the two LVT mirror outputs and their cascodes into the
-* folding nodes (design notes 6.12).
-let share_a = abs(@m.xdut.xcore.xmftsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xwfu.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xmdl.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmol.msky130_fd_pr__pfet_01v8_lvt[id])
-let share_b = abs(@m.xdut.xcore.xmdr.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmor.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmcbu.msky130_fd_pr__pfet_01v8[id])
-let share_c = abs(@m.xdut.xcore.xdlup.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xdrup.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xcnup.msky130_fd_pr__pfet_01v8[id])
-let follower_share_na = 1e9*(share_a + share_b + share_c)
+* its devices with a source on VDD: the tail switch and the well and
+* common-source pull-ups.
+let share = abs(@m.xdut.xcore.xmftsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xwfu.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xcnup.msky130_fd_pr__pfet_01v8[id])
+let follower_share_na = 1e9*share
 print i_float_na i_float_left_na idd_block_na follower_share_na
 .endc
 .end

@@ -26,8 +26,13 @@ XMNC    VCN   VCN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 
 XCCN    VCN   VSS              sky130_fd_pr__cap_mim_m3_1  w=20   l=20
 
 * ---- PMOS cascode gate VCP ----
+* VCP must leave the core's loads their VDS under their source resistors'
+* drop. The resistor in the diode's source drops more at the high
+* resistance corners, where the loads run short at ss_cold, and less at
+* the low ones, where the cascodes run short at ff_hot.
 XMN2    VCP   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=20   l=2   nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XMPC    VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=16   l=1   nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMPC    VCP   VCP   PCS   VDD  sky130_fd_pr__pfet_01v8     w=20   l=1   nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XRPC    VDD   PCS   VSS        sky130_fd_pr__res_high_po   w=1.41 l=24
 XCCP    VCP   VDD              sky130_fd_pr__cap_mim_m3_1  w=20   l=20
 
 * ---- Power-down shunts ----

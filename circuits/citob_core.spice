@@ -15,14 +15,13 @@ XM2     FR    INP   CS    CS    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 a
 
 * ---- Follower input stage, PMOS pair ----
 * Same tail as the inverting pair, so every folded branch carries the same
-* current in both modes. At W/L 160 its gm at VCM - 0.5 V lies within
-* 6.4 % of the NMOS pair's at VCM + 0.5 V at every corner, where W/L 100
-* left the NMOS pair up to 12 % stronger and W/L 225 up to 11 % weaker
-* (follow_op). It is 1000 um2 a device for the offset step at the handover.
+* current in both modes. W/L 160 matches its gm at VCM - 0.5 V to the NMOS
+* pair's at VCM + 0.5 V. Each device is 1960 um2, since the two pairs'
+* own mismatch is most of the offset step at the handover.
 XMFTSW  TF    FOL_ENB VDD  VDD  sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMFT    CSF   VBP   TF    VDD   sky130_fd_pr__pfet_01v8     w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
-XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5  nf=20 ad=60.9 as=60.9 pd=426.09 ps=426.09
-XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5  nf=20 ad=60.9 as=60.9 pd=426.09 ps=426.09
+XMFP1   FL    SENSE CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=560 l=3.5  nf=28 ad=84.1 as=84.1 pd=588.41 ps=588.41
+XMFP2   FR    IN    CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=560 l=3.5  nf=28 ad=84.1 as=84.1 pd=588.41 ps=588.41
 
 * ---- Idle follower pair ----
 * Both gates swing in the inverting mode while FL and FR sit near VSS. The
@@ -38,11 +37,10 @@ XWFU    WF    FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.15       a
 * ---- Current switch and NMOS tail ----
 * The switch takes the tail once CSF rises a switch VSG above VCM, and the
 * NMOS mirror hands the same current to the NMOS pair. Its gate on VCM puts
-* the handover 6 to 24 mV above mid-supply at every corner, where the 1.2 Vpp
-* sine crosses it at its steepest and both half-waves see the same
+* the handover near mid-supply at every corner, where the 1.2 Vpp sine
+* crosses it at its steepest and both half-waves see the same
 * transconductance. A gate a fixed drop below VDD put the handover 0.17 V
-* below mid-supply at ss_cold and 0.23 V above it at ff_hot. At the
-* handover the switch runs at 1.6 times a pair device's current density.
+* below mid-supply at ss_cold and 0.23 V above it at ff_hot.
 XMSW    NTD   INP   CSF   WF    sky130_fd_pr__pfet_01v8_lvt w=200 l=1    nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19
 XMNTD   NTD   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
 XMNT    CSN   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=80  l=2    nf=8  ad=13.05 as=13.05 pd=92.61 ps=92.61
@@ -50,49 +48,53 @@ XMNTOFF NTD   FOL_ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       a
 XCNUP   CSN   FOL_EN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Follower input stage, NMOS pair ----
-* Moderate inversion at W/L 11 brings its gm down to the PMOS pair's and
-* raises its VGS, so the drains stay saturated with IN at VDD.
-XMFN1   DR    SENSE CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=90  l=8    nf=5  ad=13.05 as=13.05 pd=93.60 ps=93.60
-XMFN2   DL    IN    CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=90  l=8    nf=5  ad=13.05 as=13.05 pd=93.60 ps=93.60
-
-* ---- PMOS mirrors into the folding nodes ----
-* Wide-swing cascoded mirrors. The diode is taken at the cascode's drain,
-* so DL and DR sit one weak-inversion VSG below VDD, where the NMOS pair
-* stays saturated with IN at VDD. Both bottom devices see the same VDS,
-* so the copy holds while the folding nodes sit near VSS.
-XMDL    MDL   DL    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
-XMCDL   DL    VCF   MDL   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
-XMOL    MOL   DL    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
-XMCOL   FL    VCF   MOL   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
-XMDR    MDR   DR    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
-XMCDR   DR    VCF   MDR   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
-XMOR    MOR   DR    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400 l=1    nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
-XMCOR   FR    VCF   MOR   VDD   sky130_fd_pr__pfet_01v8_lvt w=40  l=1    nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
-XDLUP   DL    FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDRUP   DR    FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- Mirror cascode bias ----
-* A narrow LVT diode at a far higher current density than the cascodes,
-* so VCF sits a cascode VSG plus about 0.15 V below VDD and the bottom
-* devices keep that much VDS at every corner.
-XMCB    VCF   VCF   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5        ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCBN   VCF   VBN   CBS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCBE   CBS   FOL_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCBU   VCF   FOL_EN VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The drains fold straight into the load's nodes PL and PR, with no mirror
+* between, so only the pairs themselves differ between the two sides of
+* the handover. PL and PR sit a load's drop below VDD, which leaves the
+* pair saturated with IN at VDD. At W/L 14 in moderate inversion its gm
+* sits just above the PMOS pair's, where the follower's THD is lowest at
+* the hot corners (W 145 um gave 1.1 dB more at ss_hot, W 175 um 0.2 dB
+* more at ff_hot).
+XMFN1   PL    SENSE CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=160 l=11.2 nf=5  ad=27.84 as=27.84 pd=193.74 ps=193.74
+XMFN2   PR    IN    CSN   VSS   sky130_fd_pr__nfet_01v8_lvt w=160 l=11.2 nf=5  ad=27.84 as=27.84 pd=193.74 ps=193.74
 
 * ---- Folding sinks and NMOS cascodes ----
-* Sinks are 120 um2 at L = 2 um for flicker noise and offset.
-XMS1    FL    VBN   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=2    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
-XMS2    FR    VBN   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=2    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
+* Above the handover the PMOS pair no longer feeds FL and FR, so the sinks
+* drop by half the tail there and the folded branches keep their current.
+* Their current then changes with the input level, and their mismatch
+* enters the step, so they run at W/L 10 and 360 um2.
+XMS1    FL    VBF   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=6    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
+XMS2    FR    VBF   NS    VSS   sky130_fd_pr__nfet_01v8     w=60  l=6    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03
 XMNSW   NS    AMP_EN VSS  VSS   sky130_fd_pr__nfet_01v8     w=40  l=0.15 nf=4  ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMC1    L2    VCN   FL    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 XMC2    NG    VCN   FR    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 
+* ---- Steered sink bias ----
+* The diode is an eighth of a sink and takes an eighth of a tail from
+* VBP, so the sinks carry one tail. The switch's current, copied at a
+* sixteenth, is taken from the diode, which lowers the sinks by half of
+* what the switch carries.
+XMSB    VBF   VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13.5 l=1   nf=2  ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMSD    VBF   VBF   NS    VSS   sky130_fd_pr__nfet_01v8     w=7.5 l=6          ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNTS   VBF   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=5.6 l=2          ad=1.624 as=1.624 pd=12.36 ps=12.36
+
 * ---- Cascoded PMOS load ----
-* LVT top devices keep the mirror node L1 high enough for the floating
-* source below it at ss_cold.
-XML1    PL    L1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
-XML2    PR    L1    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=100 l=1    nf=10 ad=15.95 as=15.95 pd=113.19 ps=113.19
+* LVT loads keep the mirror node L1 high enough for the floating source
+* below it at ss_cold, where standard-VT loads cost 20 dB of PSRR. Above
+* the handover each load also carries half of the NMOS pair's tail, so the
+* change of its mismatch current enters the step. The 1.24 kOhm source
+* resistors take part of that change off within 35 mV of drop at the
+* higher current, and each is three units that fit the row. The loads are
+* 196 um2, since larger ones slow the mirror at L1 and cost the follower
+* phase margin at the handover (56.6 deg at ff_hot with W 200 um, L 2 um).
+XRD1A   VDD   RD1A  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XRD1B   RD1A  RD1B  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XRD1C   RD1B  SL1   VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XRD2A   VDD   RD2A  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XRD2B   RD2A  RD2B  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XRD2C   RD2B  SL2   VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
+XML1    PL    L1    SL1   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=155.3 ps=155.3
+XML2    PR    L1    SL2   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=155.3 ps=155.3
 XMLC1   L1    VCP   PL    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 XMLC2   PG    VCP   PR    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 

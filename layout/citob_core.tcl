@@ -33,27 +33,32 @@ set drop        0.30    ;# metal3 drop width
 # may lead a lane, since the follower's stage ends before the rest begins.
 set lanes {
     0.8  {VSS}
-    0.6  {WF MDR PG}
-    0.4  {MDL VAP CFP}
+    0.6  {WF PG}
+    0.4  {PR VAP}
     0.4  {IN VCN SN0}
-    0.4  {INP}
-    0.4  {SENSE INM PR L2F RZP}
+    0.4  {INP SP0}
+    0.4  {SENSE INM L2F RZP}
     0.8  {CSF VBN FS}
-    0.4  {DR VCP NGF SPN SN2}
-    0.4  {DL L1 SN1}
+    0.4  {VBF CFP}
+    0.4  {VCP NGF SPN SN2}
+    0.4  {L1 SN1}
     0.4  {SPEC_ENB}
-    0.4  {FR SP0}
-    0.4  {MOL OUT_ENB CFN}
+    0.4  {FR}
+    0.4  {PL OUT_ENB CFN}
     1.2  {VBP OUT}
     0.8  {NTD CS AMP_EN SNP HS}
     0.4  {FL L2 RZN}
-    0.4  {MOR OUT_EN}
+    0.4  {SL1 RD2B}
+    0.4  {SL2 SP1}
+    0.4  {RD1A}
+    0.4  {RD1B RD2A}
+    0.4  {OUT_EN}
     0.4  {FOL_EN}
     0.4  {FOL_ENB}
-    0.4  {VCF VAN CFNS}
-    0.4  {CSN TS PL NS SP1}
+    0.4  {VAN CFNS}
+    0.4  {CSN TS NS}
     0.8  {VDD}
-    0.6  {TF CBS NG}
+    0.6  {TF NG}
 }
 
 # ---- Channel and rails ----
@@ -77,18 +82,9 @@ set cursor 4.0
 
 # PMOS pair in common centroid, the current switch beside it in its well
 fet P XMSW   sky130_fd_pr__pfet_01v8_lvt  200  1    19   NTD INP CSF WF abut
-matched P sky130_fd_pr__pfet_01v8_lvt 2.5 10.5 WF {- XMFP1 XMFP2 XMFP2 XMFP1 -} {
-    XMFP1 {400 FL SENSE CSF WF}
-    XMFP2 {400 FR IN    CSF WF}
-}
-set cursor [expr {$cursor + 1.4}]
-
-# Both mirrors side by side, each in common centroid
-matched P sky130_fd_pr__pfet_01v8_lvt 1 10.5 VDD {- XMDL XMOL XMOL XMDL XMDR XMOR XMOR XMDR -} {
-    XMDL {400 MDL DL VDD VDD}
-    XMOL {400 MOL DL VDD VDD}
-    XMDR {400 MDR DR VDD VDD}
-    XMOR {400 MOR DR VDD VDD}
+matched P sky130_fd_pr__pfet_01v8_lvt 3.5 10.5 WF {- XMFP1 XMFP2 XMFP2 XMFP1 -} {
+    XMFP1 {560 FL SENSE CSF WF}
+    XMFP2 {560 FR IN    CSF WF}
 }
 set p_follower [expr {$cursor + 1.4}]
 
@@ -106,41 +102,21 @@ fet N XWFS   sky130_fd_pr__pfet_01v8        1  0.5   1   WF  FOL_ENB CSF WF
 fet N XWFU   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_EN VDD VDD
 fet N XCFDN  sky130_fd_pr__nfet_01v8        1  0.15  1   CSF FOL_ENB VSS VSS
 
-# NMOS tail mirror in common centroid, its pull-down and the CSN pull-up
+# NMOS tail mirror in common centroid with the steering copy, its pull-down
+# and the CSN pull-up
 matched N sky130_fd_pr__nfet_01v8 2 10 VSS {- XMNTD XMNT XMNT XMNTD -} {
     XMNTD {80 NTD NTD VSS VSS}
     XMNT  {80 CSN NTD VSS VSS}
 }
+fet N XMNTS  sky130_fd_pr__nfet_01v8      5.6  2     1   VBF NTD VSS VSS
 fet N XMNTOFF sky130_fd_pr__nfet_01v8       1  0.15  1   NTD FOL_ENB VSS VSS
 fet N XCNUP  sky130_fd_pr__pfet_01v8        1  0.15  1   CSN FOL_EN VDD VDD
 
 # NMOS pair in common centroid
-matched N sky130_fd_pr__nfet_01v8_lvt 8 10 VSS {- XMFN1 XMFN2 XMFN2 XMFN1 -} {
-    XMFN1 {90 DR SENSE CSN VSS}
-    XMFN2 {90 DL IN    CSN VSS}
+matched N sky130_fd_pr__nfet_01v8_lvt 11.2 9 VSS {- XMFN1 XMFN2 XMFN2 XMFN1 -} {
+    XMFN1 {160 PL SENSE CSN VSS}
+    XMFN2 {160 PR IN    CSN VSS}
 }
-
-# Mirror pull-ups
-fet N XDLUP  sky130_fd_pr__pfet_01v8        1  0.15  1   DL  FOL_EN VDD VDD
-fet N XDRUP  sky130_fd_pr__pfet_01v8        1  0.15  1   DR  FOL_EN VDD VDD
-set cursor [expr {$cursor + 0.7}]
-
-# Mirror cascodes below the mirrors, in the same order
-# The fingers are 5 um, because every segment in this row also drops to
-# VDD and needs four fingers to hold its four drops.
-matched N sky130_fd_pr__pfet_01v8_lvt 1 5 VDD {- XMCDL XMCOL XMCOL XMCDL XMCDR XMCOR XMCOR XMCDR -} {
-    XMCDL {40 DL VCF MDL VDD}
-    XMCOL {40 FL VCF MOL VDD}
-    XMCDR {40 DR VCF MDR VDD}
-    XMCOR {40 FR VCF MOR VDD}
-}
-set cursor [expr {$cursor + 0.7}]
-
-# Cascode bias
-fet N XMCB   sky130_fd_pr__pfet_01v8_lvt    1  1.5   1   VCF VCF VDD VDD
-fet N XMCBU  sky130_fd_pr__pfet_01v8        1  0.15  1   VCF FOL_EN VDD VDD
-fet N XMCBN  sky130_fd_pr__nfet_01v8        4  2     1   VCF VBN CBS VSS
-fet N XMCBE  sky130_fd_pr__nfet_01v8        1  0.15  1   CBS FOL_EN VSS VSS
 set n_follower [expr {$cursor + 0.7}]
 
 # ---- P row ----
@@ -156,6 +132,17 @@ matched P sky130_fd_pr__pfet_01v8_lvt 0.5 10 CS {- XM1 XM2 XM2 XM1 -} {
     XM1  {200 FL INM CS CS}
     XM2  {200 FR INP CS CS}
 }
+set cursor [expr {$cursor + 0.7}]
+
+# Load source resistors above the loads, three units each, interleaved
+# from the loads towards VDD, and the sink bias source
+resistor P XRD1C sky130_fd_pr__res_high_po_5p73 6   RD1B SL1  VSS
+resistor P XRD2C sky130_fd_pr__res_high_po_5p73 6   RD2B SL2  VSS
+resistor P XRD1B sky130_fd_pr__res_high_po_5p73 6   RD1A RD1B VSS
+resistor P XRD2B sky130_fd_pr__res_high_po_5p73 6   RD2A RD2B VSS
+resistor P XRD1A sky130_fd_pr__res_high_po_5p73 6   VDD  RD1A VSS
+resistor P XRD2A sky130_fd_pr__res_high_po_5p73 6   VDD  RD2A VSS
+fet P XMSB   sky130_fd_pr__pfet_01v8     13.5  1     2   VBF VBP VDD VDD
 set cursor [expr {$cursor + 0.7}]
 
 # Load cascodes
@@ -200,14 +187,16 @@ set cursor $start
 fet N XMTSW  sky130_fd_pr__pfet_01v8       40  0.15  4   TS  SPEC_ENB VDD VDD
 set cursor [expr {$cursor + 0.7}]
 fet N XMT    sky130_fd_pr__pfet_01v8      120  1    12   CS  VBP TS  VDD abut
-fet N XML1   sky130_fd_pr__pfet_01v8_lvt  100  1    10   PL  L1  VDD VDD abut
-fet N XML2   sky130_fd_pr__pfet_01v8_lvt  100  1    10   PR  L1  VDD VDD abut
+fet N XML1   sky130_fd_pr__pfet_01v8_lvt  140  1.4  14   PL  L1  SL1 VDD abut
+fet N XML2   sky130_fd_pr__pfet_01v8_lvt  140  1.4  14   PR  L1  SL2 VDD abut
 set cursor [expr {$cursor + 0.7}]
+
 
 # Folding sinks and cascodes
 fet N XMNSW  sky130_fd_pr__nfet_01v8       40  0.15  4   NS  AMP_EN VSS VSS
-fet N XMS1   sky130_fd_pr__nfet_01v8       60  2     6   FL  VBN NS  VSS abut
-fet N XMS2   sky130_fd_pr__nfet_01v8       60  2     6   FR  VBN NS  VSS abut
+fet N XMSD   sky130_fd_pr__nfet_01v8      7.5  6     1   VBF VBF NS  VSS
+fet N XMS1   sky130_fd_pr__nfet_01v8       60  6     6   FL  VBF NS  VSS abut
+fet N XMS2   sky130_fd_pr__nfet_01v8       60  6     6   FR  VBF NS  VSS abut
 fet N XMC1   sky130_fd_pr__nfet_01v8       20  0.5   2   L2  VCN FL  VSS
 fet N XMC2   sky130_fd_pr__nfet_01v8       20  0.5   2   NG  VCN FR  VSS
 

@@ -325,9 +325,11 @@ proc matched {row model l finger dummy pattern devices} {
 }
 
 # ---- Poly resistor ----
+# The generator's name gives the width (sky130_fd_pr__res_high_po_5p73).
 proc resistor {row name model l top bottom body} {
     global cursor grid via1_size
-    set half_span 1.27
+    set w         [string map {p .} [lindex [split $model _] end]]
+    set half_span [expr {($w + 1.13) / 2.0}]
     set ring      [expr {$l / 2.0 + 2.645}]
     set pad       [expr {$l / 2.0 + 1.0}]
     set width     [expr {2.0 * ($half_span + 0.265)}]
