@@ -353,7 +353,8 @@ negligible, the two pairs alone give 0.502 mV, so the mirrors carry
 0.858 mV. The 0.7 mV budget leaves them 0.488 mV, a third of their
 variance, or mirrors of about 1,250 um2 each on the schematic and more on
 the extracted core, whose step is 15 % larger. The phase margin and the
-floorplan can't carry that, so the row stays open with the first mirrors.
+floorplan can't carry that, so the row stayed open with the first mirrors
+until the input stage of 6.18 removed them.
 
 6.8 Leakage of the idle switches in power-down
 ----------------------------------------------
@@ -661,6 +662,117 @@ out again, and the fits keep ngspice's default order. These figures come
 from two signoff sim runs of the model bench on the tree that became
 commit e0ef71b, one with the option and one without, and from ngspice
 runs of the ff_cold decks in their run folders.
+
+6.18 Follower input stage without mirrors
+-----------------------------------------
+
+The step at the handover is the difference between the stage's offsets
+with the PMOS pair and with the NMOS pair carrying the tail. A device
+counts in it only where its current or its weight differs between the two
+sides. The table gives each device's share of the step's sigma, its
+weight (the step's change for 1 mV on its threshold) times its own
+threshold sigma from the kit's mismatch coefficients, from ``make
+budget`` (the deck that scripts/step_budget.py writes from the core's
+schematic) on the core of commit 3527242 and on that of commit 6f8b6d8.
+Only the threshold term is counted, so the sums read a little above the
+30-sample sigmas of follow_step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Devices (each)
+     - Before, mV
+     - After, mV
+   * - PMOS mirrors into FL and FR (XMDL, XMOL, XMDR, XMOR)
+     - 0.50
+     - removed
+   * - Follower PMOS pair
+     - 0.31
+     - 0.22
+   * - Follower NMOS pair
+     - 0.21
+     - 0.13
+   * - Mirror cascodes
+     - 0.07 to 0.09
+     - removed
+   * - PMOS loads XML1, XML2
+     - 0.02
+     - 0.16
+   * - Folding sinks XMS1, XMS2
+     - 0.00
+     - 0.10
+   * - PMOS load cascodes
+     - 0.00
+     - 0.04
+   * - Load source resistors, six units
+     - none
+     - 0.03
+   * - Sum
+     - 1.149
+     - 0.457
+
+The NMOS pair's drains now fold straight into the load's nodes PL and PR,
+and the four mirrors, their cascodes and their bias are gone. Above the
+handover the PMOS pair no longer feeds FL and FR and the NMOS pair draws
+its tail from the loads, so the folded branches would gain half the tail.
+A copy of the switch's current at a sixteenth is taken from the sinks'
+bias diode, which lowers the sinks by half of what the switch carries,
+and the branches hold their current within 0.5 % at tt and 6 % at
+ss_cold. The sinks and the loads now carry different currents on the two
+sides, so both enter the step. The sinks run at W/L 10 and 360 um2, and
+the loads have 1.24 kOhm source resistors. The pairs were enlarged to
+1960 um2 (PMOS) and 1792 um2 (NMOS). The supply current added above the
+handover is now one tail, the switch's current into the NMOS tail's
+diode, instead of two.
+
+Failures on the way, each found on the schematic at the corner given:
+
+* Load resistors of 6.6 kOhm took the PMOS cascodes out of saturation at
+  ff_hot (-77 mV in op) and the loads at ss_cold, because VDD - PG must
+  hold the resistor's drop, the load's VDS and the cascode's VDS. The
+  resistors were cut to 1.24 kOhm, and the VCP diode got a source
+  resistor, which drops more at the high-resistance corners, where the
+  loads run short, and less at the low ones, where the cascodes do. The
+  headroom row's worst device is now the right cascode at ff_hot.
+* Loads of W 200 um, L 2 um slowed the mirror at L1, and the follower's
+  phase margin at the handover fell to 56.6 deg at ff_hot (63.1 deg with
+  the first loads). Loads of W 140 um, L 1.4 um give 60.0 deg.
+* Standard-VT loads, which match twice as well, put L1 a threshold lower,
+  where the floating source below it runs short at ss_cold, and psrr_1k
+  fell to 56.6 dB against 70 dB. The loads are LVT again (75.7 dB).
+* The direct path of the NMOS pair left the follower's THD 2 to 5 dB
+  worse than with the mirrors (-70.9 dB at ss_hot on the schematic
+  against -73.1 dB). The error of OUT against IN shows the loop's
+  time constant varying by 9 ns over the swing against 7 ns before,
+  mostly a weaker NMOS side. A wider NMOS pair, W 160 um at L 11.2 um,
+  balances the two sides at the hot corners (-72.0 dB at ss_hot, -71.9 dB
+  at ff_hot). A stronger steering copy also lowered the THD, but only by
+  raising the output pair's Iq by up to 45 % above the handover, so the
+  copy keeps the size that holds the branch current.
+* The kit's poly resistor of 23 um did not fit the row's depth, so each
+  load resistor is three units of W 5.73 um, L 6 um in series.
+
+On the extracted core (``signoff sim`` of follow_offset, follow_loop and
+thd on the tree of commit 6f8b6d8) the step's sigma is 0.500 mV over the
+30 samples at tt, the worst of the 90 mismatch samples of the follower's
+THD is -66.15 dB (ss_hot, sample 11), the nominal follower THD is
+-71.05 dB at worst (ff_hot, -72.38 dB before) and follow_pm is 57.58 deg
+(61.76 deg before).
+
+``make crossings`` on commit 6f8b6d8 repeats the crossing runs of 6.14 on
+this stage. At sf, -40 C the NMOS pair now keeps its drains a load's drop
+below VDD, and the gm spread is 0.056 against 0.506. At fs, 85 C the PMOS
+pair still leaves saturation near IN = 0, since FL is where VCN sets it,
+and the spread is 0.193 (0.168 before), with the gm within 15 % of its
+mean from 0.021 V to VDD. The follower's THD there is -69.68 dB against
+-70 dB (-72.2 dB before): with a slow NMOS the NMOS side of the handover
+is weaker than the pair's width was balanced for at the five corners.
+Both misses at fs, 85 C stay in signoff/pending.
+
+The planted fault nmos_pair_summed_at_load described
+the old stage's slip and is replaced by sink_steering_gate_on_vss, which
+turns the steering copy off.
 
 7 Sign-off time
 ===============
