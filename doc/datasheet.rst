@@ -191,16 +191,16 @@ commit 333daaa (section 9).
      - Limit
      - Bench, netlist
    * - THD, 10 kHz, 1.2 Vpp
-     - -98.6
-     - -95.9
-     - -83.6
+     - -77.3
+     - -73.8
+     - -71.1
      - dB
      - -60 max
      - thd, extracted
    * - THD, 10 kHz, 1.4 Vpp
-     - -97.5
-     - -94.3
-     - -75.4
+     - -78.1
+     - -74.5
+     - -70.7
      - dB
      - -60 max (stretch)
      - thd, extracted
@@ -421,9 +421,9 @@ project's own for this mode.
      -
      - thd, extracted
    * - THD, 20 kHz, 1.2 Vpp
-     - -73.3
-     - -70.2
-     - -66.3
+     - -71.1
+     - -67.6
+     - -65.1
      - dB
      -
      - thd, extracted
@@ -431,35 +431,35 @@ project's own for this mode.
        ss_hot and ff_hot
      -
      -
-     - -60.16
+     - -66.15
      - dB
      - -60 max
      - thd, extracted
    * - Offset, OUT - IN at VCM, nominal
-     - -0.105
-     - -0.033
-     - -0.009
+     - -0.021
+     - -0.004
+     - 0.002
      - mV
      -
      - follow_offset, extracted
    * - Offset, sigma (30 samples)
      -
-     - 1.45
+     - 0.63
      -
      - mV
      -
      - follow_offset, extracted
    * - Offset step between the pairs at the handover, sigma (30 samples)
      -
-     - 1.14
+     - 0.50
      -
      - mV
-     - 0.7 max, open
+     - 0.7 max
      - follow_offset, extracted
    * - Offset shift, IN from 0.2 V to VDD - 0.2 V, nominal
-     - 0.055
-     - 0.068
-     - 0.352
+     - 0.022
+     - 0.026
+     - 0.306
      - mV
      - 1 max
      - follow_offset, extracted
@@ -485,16 +485,16 @@ project's own for this mode.
      -
      - follow_op, schematic
    * - Phase margin, 50 pF, worst of nine inputs from 0.2 V to VDD - 0.2 V
-     - 61.8
-     - 65.9
-     - 68.5
+     - 57.6
+     - 61.6
+     - 65.5
      - deg
      - 55 min
      - follow_loop, extracted
    * - Gain margin, 50 pF, worst of nine inputs
+     - 12.2
      - 14.0
-     - 15.8
-     - 17.0
+     - 15.0
      - dB
      - 10 min
      - follow_loop, extracted
@@ -555,18 +555,18 @@ project's own for this mode.
      -
      - iq, extracted
    * - Supply current, IN at VCM - 0.3 V and VCM + 0.3 V, tt
-     - 203
+     - 204
      -
-     - 261
+     - 234
      - uA
      - 400 max
      - iq, extracted
    * - Supply current added to the inverting mode's, IN at VCM + 0.3 V, tt
      -
-     - 59.4
+     - 29.7
      -
      - uA
-     - 40 max, open
+     - 40 max
      - iq, extracted
    * - Supply current in power-down, whole IP, ff_hot
      -
@@ -586,15 +586,15 @@ project's own for this mode.
 The offset is read on a slow ramp of IN and holds the ramp's lag of about
 20 uV. The input stage's gm is a device quantity, so it is read on the
 schematic, whose DC operating point the capacitance-only extraction leaves
-unchanged. Two items stay open for the input stage's redesign and are
-listed in ``signoff/pending``: the offset step, which sets the THD under
-mismatch, and the current added above the handover, where the NMOS pair's
-current flows through the mirrors as well. The follower slews at less than
-half the inverting mode's rate, since its Miller capacitance is doubled,
-and its rising edge pauses for about 30 ns at the handover and then
-overshoots by 23 to 60 mV (design notes 6.16). The settling rows take that
-rising edge. The mismatch THD and the power-down current are those of the
-clean-clone CI run of commit fabe8ac.
+unchanged. The THD, offset, loop and supply-current rows above come from
+``signoff sim`` of thd, follow_offset, follow_loop and iq on the extracted
+core of commit 6f8b6d8, whose NMOS pair folds straight into the load's
+nodes (design notes 6.18). The follower slews at less than half the
+inverting mode's rate, since its Miller capacitance is doubled. The
+rising-edge pause at the handover of design notes 6.16 was measured on
+the mirrored stage, and the slew and settling rows are those of commit
+e0ef71b. The power-down current is that of the clean-clone CI run of
+commit fabe8ac.
 
 5 Typical curves
 ================
@@ -788,24 +788,25 @@ OUT follows it to within 4 to 6 mV of VDD and 7 to 19 mV of VSS (the model
 fit's DC ramp with IN at each rail).
 
 Every input crossing mid-supply moves the input stage's tail from one pair
-to the other. The step of offset between the pairs (1.14 mV sigma) and the
-transconductance's bump at the handover set the THD, about -76 dB at tt and
--60 dB in the worst of 30 mismatch samples. With its tables bridged across
+to the other. The step of offset between the pairs (0.50 mV sigma) and the
+transconductance's bump at the handover set the THD, about -74 dB at tt and
+-66 dB in the worst of 90 mismatch samples. With its tables bridged across
 the handover the model gives 1.3 to 36 dB less THD up to 1.4 Vpp, so a
 signal that stays more than 0.15 V on one side of VCM can be expected to
 distort less. That case has not been simulated on the transistors. The
 follower slews at 1.08 V/us at
 worst, so a full 1.2 Vpp sine stays below its slew limit up to about
-290 kHz. The supply current rises with IN above mid-supply, by 59 uA at
-VCM + 0.3 V at tt.
+290 kHz. The supply current rises with IN above mid-supply, by 30 uA at
+VCM + 0.3 V at tt, where the switch takes the tail to VSS.
 
 8 Layout
 ========
 
 The core, from the input stages to the output stage, is drawn by
 ``layout/citob_core.tcl`` from the kit's device generators in two rows that
-face one routing channel, 884.0 um by 48.8 um (43,141 um2). The follower's stage takes the left end,
-with both of its pairs and its mirrors in common centroid. The inverting
+face one routing channel, 1054.0 um by 51.0 um (54,647 um2 as signoff reports it). The follower's stage takes the left end,
+with both of its pairs in common centroid. The load resistors sit above
+the loads as interleaved units. The inverting
 input pair is a common-centroid ABBA array with dummies, and the floating
 NMOS pair and its left-branch copy form a second ABBA group. The Miller capacitors and nulling
 resistors sit beside the output pair. The core passes both DRC decks and

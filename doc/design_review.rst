@@ -521,10 +521,12 @@ table gives each with the row that caught it in the same run.
    * - ready_decoded_from_out_count (logic)
      - READY decoded from OUT_COUNT, so it rises with OUT_EN
      - row seq_bench, 326 failures
-   * - nmos_pair_summed_at_load (circuit, follower)
-     - the follower's NMOS pair sinks its drain currents from PL and PR
-       instead of through its two mirrors
-     - row follow_iq of citob_schematic, 0.35 at tt, 0.91 at ss_cold and 0.44 at ff_hot (follow_op on the schematic)
+   * - sink_steering_gate_on_vss (circuit, follower)
+     - the switch's copy that steers the sinks' bias has its gate on VSS,
+       so the folded branches gain half the tail above the handover
+     - row follow_iq of citob_schematic, 0.375 to 0.440 at every corner
+       (follow_op on the schematic of commit 6f8b6d8, section 11). It
+       replaces nmos_pair_summed_at_load, the slip of the mirrored stage
 
 The CI run of commit 77032f9 caught all five again. The halved PMOS bias
 gave model_slew of 1.04 to 1.47 V/us at all five corners, with the slope now
@@ -921,3 +923,112 @@ run of commit fabe8ac, unless the table names another run.
        commit aed64da run to 430 us reads 0.318, 0.316, 0.315 and
        0.315 uA in its 100 us windows, so the 0.40 to 0.45 uA of design
        notes 6.12 is corrected there
+
+11 Review of the follower's step by design
+==========================================
+
+The input stage was changed so that the mirrors that folded the NMOS
+pair's currents into FL and FR no longer carry the step (design notes
+6.18). The step's variance by device comes from ``make budget`` on the
+core of commit 3527242 (before) and of commit 6f8b6d8 (after). Figures
+before are from the clean-clone CI run of commit 3527242, and figures
+after from ``signoff sim`` of follow_offset, follow_loop, thd and iq on
+the extracted core of commit 6f8b6d8, unless the table names another run.
+
+The table gives each device's share of the step's sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Devices (each)
+     - Before, mV
+     - After, mV
+   * - PMOS mirrors into FL and FR
+     - 0.50
+     - removed
+   * - Follower PMOS pair
+     - 0.31
+     - 0.22
+   * - Follower NMOS pair
+     - 0.21
+     - 0.13
+   * - Mirror cascodes
+     - 0.07 to 0.09
+     - removed
+   * - PMOS loads
+     - 0.02
+     - 0.16
+   * - Folding sinks
+     - 0.00
+     - 0.10
+   * - PMOS load cascodes, load source resistors
+     - 0.00, none
+     - 0.04, 0.03
+   * - Sum of squares, root
+     - 1.149
+     - 0.457
+
+The figures that moved are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Before
+     - After
+   * - follow_step, sigma of 30 samples at tt
+     - 0.7 mV
+     - 1.143 mV
+     - 0.500 mV
+   * - follow_thd_mismatch, worst of 90 samples
+     - -60 dB
+     - -60.16 dB (ff_hot)
+     - -66.15 dB (ss_hot)
+   * - follow_thd, nominal, worst corner
+     - -70 dB
+     - -72.38 dB (ss_hot)
+     - -71.05 dB (ff_hot)
+   * - follow_pm, worst corner
+     - 55 deg
+     - 61.76 deg
+     - 57.58 deg (ff_hot)
+   * - iq_follower_added, worst input level at tt
+     - 40 uA
+     - 59.37 uA
+     - 29.75 uA
+   * - iq_follower, worst input level at tt
+     - 400 uA
+     - 261.0 uA
+     - 234.3 uA
+   * - iq, inverting mode at tt
+     - 400 uA
+     - 201.6 uA
+     - 204.6 uA
+   * - follow_offset_sigma at tt
+     - none
+     - 1.448 mV
+     - 0.630 mV
+   * - follow_gm_spread at sf, -40 C (make crossings)
+     - 0.15
+     - 0.506
+     - 0.056
+   * - follow_gm_spread at fs, 85 C (make crossings)
+     - 0.15
+     - 0.168
+     - 0.193, listed
+   * - follow_thd at fs, 85 C (make crossings)
+     - -70 dB
+     - -72.2 dB
+     - -69.68 dB, listed
+
+The stage pays for the removed mirrors in three places. The loads and
+sinks now carry the step's rest, the follower's phase margin at the
+handover is 4 deg lower because the degenerated load mirror is slower,
+and the nominal follower THD is 1.3 dB closer to its limit. The planted
+fault of the follower stage is now sink_steering_gate_on_vss, which
+turns the steering copy off, and follow_iq catches it at every corner
+(0.375 to 0.440 against 0.15, follow_op on the schematic of commit
+6f8b6d8 with the patch applied).

@@ -18,18 +18,19 @@ quiescent current in a translinear loop with two diode stacks.
 The follower has its own complementary input pair (pfet_01v8_lvt and
 nfet_01v8_lvt), with gates on IN and on the pad node OUT. A current switch
 with its gate on VCM hands the tail from the PMOS pair to the NMOS pair at
-mid-supply, where the sine crosses it at its steepest, and two
-wide-swing cascoded PMOS mirrors fold the NMOS pair's currents into the same
-folding nodes, so every branch keeps its current at any split. UNITY selects
+mid-supply, where the sine crosses it at its steepest. The NMOS pair's
+drains fold straight into the PMOS load's nodes, and a copy of the switch's
+current lowers the folding sinks as the tail moves over, so every branch
+keeps its current at any split. UNITY selects
 which stage has its tail and switches in a second pair of Miller capacitors
 for the feedback factor of 1. No switch stands in a signal path.
 
 The core is drawn by one Magic script from the kit's device generators, in
-two device rows that face one routing channel, 884.0 um by 48.8 um (43,141 um2) in all. The follower's
+two device rows that face one routing channel, 1054.0 um by 51.0 um (54,647 um2 as signoff reports it) in all. The follower's
 stage takes the left end. Its PMOS pair is an ABBA array with dummies and
 shares one well with the current switch beside it, its NMOS pair is a second
-ABBA array, and the two PMOS mirrors sit side by side in one common-centroid
-group with their cascodes below them. The inverting input pair is an ABBA
+ABBA array, and the load resistors sit above the loads as interleaved
+units. The inverting input pair is an ABBA
 array with a dummy at each end, and the floating NMOS pair and its
 left-branch copy form another ABBA group. Each translinear stack sits beside
 the output device that it copies, and the four Miller capacitors and the
@@ -76,13 +77,13 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 
 ## 1 Results
 
-All figures below come from the clean-clone CI run of commit fabe8ac,
+All figures below come from the clean-clone CI run of commit 13ff90c,
 whose `make test` runs `signoff run` on each configuration in `signoff/`.
-`citob_core` and `citob_schematic` ended `SIGNOFF PASS`, and `citob` ended
-`SIGNOFF OPEN`, whose one open item is the row follow_step that
-`signoff/pending` lists. `make test` took 800 s of wall time on 8
-cores, and CI ended with exit 0. Its longest run was pd at ff_hot with
-UNITY low, 396 s from its run folder's file times.
+`citob`, `citob_core` and `citob_schematic` ended `SIGNOFF PASS`.
+`make test` took 1,181 s of wall time on 8 cores, and CI ended with exit 0.
+Its longest run was pd at ff_hot with UNITY low, 483 s from its run
+folder's file times. Other simulations ran on the same machine during
+part of that run.
 Each figure is the worst over the corners that its row names (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 `signoff/citob.toml` every bench simulates citob_core as extracted from its
@@ -96,104 +97,97 @@ The specification's rows, all in the inverting mode (UNITY low):
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -83.59 dB | ss_cold | met |
-| Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 85.94 uV | ss_hot | met |
-| Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 64.42 deg | ff_cold | met |
-| Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 17.23 dB | ff_hot | met |
-| Offset sigma, untrimmed | 4 mV max | extracted core | 1.902 mV | tt, sigma of 30 samples | met |
-| Quiescent supply current | 400 uA max | extracted core | 201.6 uA | tt | met |
-| Power-down supply current, whole IP, sequencer as kit cells | 1 uA max | extracted core | 0.1300 uA | ff_hot | met |
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -60 dB max | extracted core | -83.71 dB | ss_cold | met |
+| Output noise, 100 Hz to 1 MHz | 150 uV max | extracted core | 67.69 uV | ss_hot | met |
+| Phase margin, 10 kOhm, 50 pF | 55 deg min | extracted core | 59.88 deg | ff_cold | met |
+| Gain margin, 10 kOhm, 50 pF | 10 dB min | extracted core | 14.26 dB | ff_cold | met |
+| Offset sigma, untrimmed | 4 mV max | extracted core | 1.514 mV | tt, sigma of 30 samples | met |
+| Quiescent supply current | 400 uA max | extracted core | 204.6 uA | tt | met |
+| Power-down supply current, whole IP, sequencer as kit cells | 1 uA max | extracted core | 0.05159 uA | ff_hot | met |
 | Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
 | Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
 | Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | extracted core | -0.9998 | ff_hot | met |
-| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.566 dB | ff_cold | met |
+| Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.831 dB | tt | met |
 | Sequencer bench around the model, failed checks | 0 max | RTL and model | 0 | | met |
 | Sequencer reset test in Icarus, unknown outputs | 0 max | RTL | 0 | | met |
 | Stock flow, setup slack, slow and fast, 5% derate | 0 ns min | routed sequencer | 77.87 ns | | met |
 | Stock flow, hold slack | 0 ns min | routed sequencer | 0.145 ns | | met |
 | Stock flow, routing and DRC violations | 0 max | routed sequencer | 0 | | met |
-| THD at 1.2 Vpp, typical (stretch) | -72 dB max | extracted core | -95.86 dB | tt | met |
-| THD at 1.4 Vpp (stretch) | -60 dB max | extracted core | -75.43 dB | ss_hot | met |
-| Core area (reported) | none | layout | 43,141 um2 |  | printed |
+| THD at 1.2 Vpp, typical (stretch) | -72 dB max | extracted core | -94.50 dB | tt | met |
+| THD at 1.4 Vpp (stretch) | -60 dB max | extracted core | -76.29 dB | ss_hot | met |
+| Core area (reported) | none | layout | 54,647 um2 |  | printed |
 
 The project's rows of the inverting mode:
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.61 dB | ss_cold, sample 8 | met |
-| THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.96 dB | ff_hot, 1.62 V | met |
-| OUT error at and after READY | 1 mV max | extracted core | 0.002384 mV | ss_hot | met |
-| OUT move during wake | 550 mV min | extracted core | 597.4 mV | ff_hot | met |
+| THD under mismatch, 1.2 Vpp, 10 samples | -60 dB max | extracted core | -82.86 dB | ss_cold, sample 4 | met |
+| THD, fast and hot at 1.62 V | -60 dB max | extracted core | -88.03 dB | ff_hot, 1.62 V | met |
+| OUT error at and after READY | 1 mV max | extracted core | 0.001575 mV | ss_cold | met |
+| OUT move during wake | 550 mV min | extracted core | 597.5 mV | ff_hot | met |
 | Sequencer outputs high under reset | 0 max | RTL | 0 | | met |
-| Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.514 V/us | ss_cold | met |
-| Supply rejection at 1 kHz | 70 dB min | extracted core | 73.52 dB | ss_hot | met |
+| Slew between 20% and 80% of a 1.2 V step, model fit | 2 V/us min | extracted core | 2.555 V/us | ss_cold | met |
+| Supply rejection at 1 kHz | 70 dB min | extracted core | 73.64 dB | ss_hot | met |
 | Sequencer leakage, PD high, Liberty (cross-check) | none | routed sequencer | 0.5486 uA | ff, 100 C, 1.95 V | printed |
 | Running clock's share of the power-down current (stretch) | none | kit cells | 0.8129 nA | ff_hot | printed |
-| Headroom, least VDS - VDSAT | 0 mV min | schematic | 43.49 mV | ss_cold | met |
-| Headroom, fast and hot at 1.62 V | 0 mV min | schematic | 42.13 mV | ff_hot, 1.62 V | met |
-| Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.05373 | tt, sigma/mean of 30 samples | met |
-| Noise of the folding sinks | 95 uV max | schematic | 71.8 uV | ss_hot | met |
+| Headroom, least VDS - VDSAT | 0 mV min | schematic | 45.24 mV | ff_hot | met |
+| Headroom, fast and hot at 1.62 V | 0 mV min | schematic | 33.67 mV | ff_hot, 1.62 V | met |
+| Output pair Iq under mismatch, sigma over mean | 0.15 max | schematic | 0.07328 | tt, sigma/mean of 30 samples | met |
+| Noise of the folding sinks | 95 uV max | schematic | 48.07 uV | ss_hot | met |
 | Floating branch current in power-down | 10 nA max | schematic | 0.09477 nA | ff_hot | met |
-| Core supply current, unity follower, bias from citob_bias | 40 to 300 uA | extracted core | 131.5 to 206.0 uA | ss_cold, ff_hot | met |
+| Core supply current, unity follower, bias from citob_bias | 40 to 300 uA | extracted core | 135.9 to 206.2 uA | ss_cold, ff_hot | met |
 
 The project's rows of the follower mode (UNITY high) and of the mode change:
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -70 dB max | extracted core | -72.38 dB | ss_hot | met |
-| THD at 20 kHz (stretch) | none | extracted core | -66.25 dB | ss_hot | printed |
-| THD under mismatch, 1.2 Vpp, 30 samples at ss_cold, ss_hot and ff_hot | -60 dB max | extracted core | -60.16 dB | ff_hot, sample 13 | met |
-| THD at 1.4 Vpp (stretch) | none | extracted core | -71.31 dB | ss_hot | printed |
-| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 1.143 mV | tt, sigma of 30 samples | open, pending |
-| Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3522 mV | ff_hot | met |
-| Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 61.76 deg | ff_hot | met |
-| Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 13.96 dB | ff_hot | met |
-| Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.08047 | ss_cold | met |
-| Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1041 | ss_cold | met |
-| Input-stage gm spread against its aim of 0.05 (stretch) | none | schematic | 0.1041 | ss_cold | printed, aim not met |
+| THD, 10 kHz, 1.2 Vpp, 10 kOhm, 20 pF | -70 dB max | extracted core | -71.05 dB | ff_hot | met |
+| THD at 20 kHz (stretch) | none | extracted core | -65.06 dB | ff_hot | printed |
+| THD under mismatch, 1.2 Vpp, 30 samples at ss_cold, ss_hot and ff_hot | -60 dB max | extracted core | -66.15 dB | ss_hot, sample 11 | met |
+| THD at 1.4 Vpp (stretch) | none | extracted core | -70.75 dB | ss_hot | printed |
+| Offset step between the pairs, sigma of 30 samples | 0.7 mV max | extracted core | 0.500 mV | tt, sigma of 30 samples | met |
+| Offset shift, inputs 0.2 V to VDD - 0.2 V | 1 mV max | extracted core | 0.3061 mV | ff_hot | met |
+| Phase margin, 10 kOhm, 50 pF, worst of nine inputs | 55 deg min | extracted core | 57.58 deg | ff_hot | met |
+| Gain margin, 10 kOhm, 50 pF, worst of nine inputs | 10 dB min | extracted core | 12.17 dB | ff_hot | met |
+| Loop crossover spread over nine inputs | 0.15 max | extracted core | 0.1045 | ff_hot | met |
+| Input-stage gm spread, inputs 0 to VDD | 0.15 max | schematic | 0.1008 | ff_cold | met |
+| Input-stage gm spread against its aim of 0.05 (stretch) | none | schematic | 0.1008 | ff_cold | printed, aim not met |
 | Input range with the stage's gm within 15 % of its mean (stretch) | none | schematic | 0 V to VDD | every corner | printed |
-| Handover, from mid-supply (stretch) | none | schematic | 6.4 to 23.8 mV | ff_cold, ss_hot | printed |
-| Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.08197 | ff_cold | met |
+| Handover, from mid-supply (stretch) | none | schematic | 7.7 to 25.4 mV | ff_cold, ss_hot | printed |
+| Output pair Iq spread, inputs 0 to VDD | 0.15 max | schematic | 0.04343 | ss_cold | met |
 | Signed gain, sequencer in d_cosim | 0.99 to 1.01 | extracted core | 0.9997 | ff_hot | met |
-| Quiescent supply current, IN at VCM - 0.3 V, VCM and VCM + 0.3 V | 400 uA max | extracted core | 261.0 uA | tt, VCM + 0.3 V | met |
-| Supply current added to the inverting mode's (stretch) | 40 uA | extracted core | 59.37 uA | tt, VCM + 0.3 V | printed, not met, pending |
-| Power-down supply current, entered from the awake follower, whole IP | 1 uA max | extracted core | 0.1269 uA | ff_hot | met |
-| Follower stage's share of the power-down current (stretch) | none | schematic | 58.6 nA | ff_hot | printed |
-| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.1 mV | ff_hot, UNITY low | met |
-| Supply rejection at 1 kHz (stretch) | none | extracted core | 71.54 dB | ss_hot | printed |
+| Quiescent supply current, IN at VCM - 0.3 V, VCM and VCM + 0.3 V | 400 uA max | extracted core | 234.3 uA | tt, VCM + 0.3 V | met |
+| Supply current added to the inverting mode's | 40 uA max | extracted core | 29.75 uA | tt, VCM + 0.3 V | met |
+| Power-down supply current, entered from the awake follower, whole IP | 1 uA max | extracted core | 0.04848 uA | ff_hot | met |
+| Follower stage's share of the power-down current (stretch) | none | schematic | 0.3829 nA | ff_hot | printed |
+| OUT move in power-down, sine on IN, both modes | 1 mV max | extracted core | 0.0896 mV | ff_hot, UNITY low | met |
+| Supply rejection at 1 kHz (stretch) | none | extracted core | 71.59 dB | ss_hot | printed |
 | UNITY change to READY low, clock edges | 2 max | extracted core | 2 cycles | every corner | met |
-| OUT error at and after READY, mode change, 0.6 V and 1.2 V moves | 1 mV max | extracted core | 0.07536 mV | ss_hot, 1.2 V move | met |
+| OUT error at and after READY, mode change, 0.6 V and 1.2 V moves | 1 mV max | extracted core | 0.08666 mV | ss_hot, 1.2 V move | met |
 | UNITY change to READY high | 10 us max | extracted core | 3.192 us | ss_cold | met |
 | OUT move between the modes' levels | 500 mV min | extracted core | 599 and 1198 mV | ff_hot | met |
 
 The rows below were added with the model's follower mode and the
-datasheet's follower table. Their figures come from `signoff sim` runs of
-commit e0ef71b on the benches named (model fit of `make spectrum` for
-model_follow), not from a CI run. The figures of the rows above that
-those runs repeat came out the same to the printed digits.
+datasheet's follower table.
 
 | Row | Limit | Netlist | Worst | Corner | Status |
 |-----|-------|---------|-------|--------|--------|
-| Model THD against the transistors, follower, 1.2 Vpp | 6 dB max | model, extracted core | 1.791 dB | ss_cold | met |
-| Slew rate, rising, 20% to 80% of a 1.2 V step (stretch) | none | extracted core | 1.081 V/us | ss_cold | printed |
-| Slew rate, falling (stretch) | none | extracted core | 1.287 V/us | ss_cold | printed |
-| Settling to 0.1% of a rising 1.2 V step, 20 pF (stretch) | none | extracted core | 1288 ns | ss_cold | printed |
-| Settling to 0.1% of a rising 1.2 V step, 50 pF (stretch) | none | extracted core | 1276 ns | ss_cold | printed |
-| Output noise, 100 Hz to 1 MHz (stretch) | none | extracted core | 40.57 uV | ss_hot | printed |
-| Offset at VCM, nominal (stretch) | none | extracted core | -0.1052 mV | ff_hot | printed |
-| Offset at VCM, sigma of 30 samples (stretch) | none | extracted core | 1.448 mV | tt | printed |
-| Quiescent supply current, IN at VCM (stretch) | none | extracted core | 270.8 uA | ff_hot | printed |
+| Model THD against the transistors, follower, 1.2 Vpp | 6 dB max | model, extracted core | 2.591 dB | ss_cold | met |
+| Slew rate, rising, 20% to 80% of a 1.2 V step (stretch) | none | extracted core | 0.9661 V/us | ss_cold | printed |
+| Slew rate, falling (stretch) | none | extracted core | 1.312 V/us | ss_cold | printed |
+| Settling to 0.1% of a rising 1.2 V step, 20 pF (stretch) | none | extracted core | 1361.9 ns | ss_cold | printed |
+| Settling to 0.1% of a rising 1.2 V step, 50 pF (stretch) | none | extracted core | 1437.9 ns | ss_hot | printed |
+| Output noise, 100 Hz to 1 MHz (stretch) | none | extracted core | 27.90 uV | ss_hot | printed |
+| Offset at VCM, nominal (stretch) | none | extracted core | -0.02138 mV | ff_hot | printed |
+| Offset at VCM, sigma of 30 samples (stretch) | none | extracted core | 0.6298 mV | tt, sigma of 30 samples | printed |
+| Quiescent supply current, IN at VCM (stretch) | none | extracted core | 253.7 uA | ff_hot | printed |
 
-One row is open: the follower's offset step between the pairs, after three
-recorded attempts on the present input stage (design notes 6.7, records in
-`doc/records/follow_step/`). `signoff/pending` lists it with its
-best figure and reason, and CI prints that list. The list also holds three
-of the project's own items that the input stage's redesign must close: the
-follower's added supply current above the handover, and its gm spread at
-two skewed crossings, sf at -40 C and fs at 85 C with 1.62 V (0.506 and
-0.168 against 0.15, `make crossings` on commit f845b66, design notes 6.14),
-where every other follower row is met.
+Every row is met. `signoff/pending` holds one item of the project's own,
+which CI prints: at the skewed crossing fs, 85 C, 1.62 V the follower's gm
+spread is 0.193 against 0.15 and its THD -69.68 dB against -70 dB (`make
+crossings` on commit 6f8b6d8, design notes 6.18). At sf, -40 C the spread
+is now 0.056.
 
 The power-down current is the whole IP's. The pd bench simulates the
 sequencer as the sky130_fd_sc_hd cells that Yosys maps it onto, wakes the
@@ -207,15 +201,18 @@ settling, swing at -60 dB THD, unity-gain frequency and bandwidth) are
 stretch rows with no bound, printed at every corner. Five planted faults,
 three in circuits, one in the layout and one in the logic, are each caught by their
 row, as the design review lists. `signoff/citob_core.toml` also finds no DRC
-error in the kit's KLayout deck or in Magic's rules, and an LVS match of 79
-devices and 17 ports. The core is 884.0 um by 48.8 um (43,141 um2). The
+error in the kit's KLayout deck or in Magic's rules, and an LVS match of 74
+devices and 17 ports. The core is 1054.0 um by 51.0 um (54,647 um2 as signoff reports it). The
 crossings of process, supply, temperature and passives, with their figures,
 are in the design review.
 
 ## 2 Sign-off time
 
-`make test` took 800 s of wall time on 8 cores in the clean-clone CI run
-of commit fabe8ac, against 831 s in that of commit 333daaa, 646 s in that of commit c3fc467, 2,748 and
+`make test` took 1,181 s of wall time on 8 cores in the clean-clone CI run
+of commit 13ff90c, with other simulations on the machine during part of it
+(spec of citob 977 s, its faults 185 s, citob_schematic 257 s of rows and
+255 s of faults, longest run pd at ff_hot with UNITY low, 483 s). The run
+of commit fabe8ac took 800 s, against 831 s in that of commit 333daaa, 646 s in that of commit c3fc467, 2,748 and
 3,139 s in those of commits 72c2fcb and f3b2dd5, and 6,044 and 6,510 s in
 those of commits 847d79f and 77032f9. The three configurations run side by
 side. In the run of 333daaa the spec phase of `signoff/citob.toml` took
