@@ -26,6 +26,10 @@ XDUT    VDD 0 IN SENSE CORE_OUT VCM IREF PD BIAS_EN AMP_EN OUT_EN POR_N UNITY ci
 
 .control
 set noaskquit
+* The DC sweep's own iteration limit is raised. At ff_cold three low inputs
+* fell back to a transient operating point, which reads the stage's gm 5 %
+* low, and with the higher limit one of them still does (0.14 V).
+option itl2=200
 dc vin 0 $&vdd_level 0.01
 
 * ---- Input stage transconductance ----

@@ -70,13 +70,13 @@ XMC1    L2    VCN   FL    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  a
 XMC2    NG    VCN   FR    VSS   sky130_fd_pr__nfet_01v8     w=20  l=0.5  nf=2  ad=4.35 as=4.35 pd=30.87 ps=30.87
 
 * ---- Steered sink bias ----
-* The diode is an eighth of a sink and takes an eighth of a tail from
-* VBP, so the sinks carry one tail. The switch's current, copied at a
-* sixteenth, is taken from the diode, which lowers the sinks by half of
-* what the switch carries.
-XMSB    VBF   VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13.5 l=1   nf=2  ad=2.175 as=2.175 pd=15.58 ps=15.58
+* The diode is an eighth of a sink and takes about an eighth of a tail
+* from VBP, so the sinks carry one tail. A copy of the switch's current
+* (5.6/80, sized for the diode's VDS) is taken from the diode, which
+* lowers the sinks by half of what the switch carries.
+XMSB    VBF   VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=13.5 l=1   nf=2  ad=2.936 as=2.936 pd=21.12 ps=21.12
 XMSD    VBF   VBF   NS    VSS   sky130_fd_pr__nfet_01v8     w=7.5 l=6          ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMNTS   VBF   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=5.6 l=2          ad=1.624 as=1.624 pd=12.36 ps=12.36
+XMNTS   VBF   NTD   VSS   VSS   sky130_fd_pr__nfet_01v8     w=5.6 l=2          ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * ---- Cascoded PMOS load ----
 * LVT loads keep the mirror node L1 high enough for the floating source
@@ -93,8 +93,8 @@ XRD1C   RD1B  SL1   VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
 XRD2A   VDD   RD2A  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
 XRD2B   RD2A  RD2B  VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
 XRD2C   RD2B  SL2   VSS         sky130_fd_pr__res_high_po   w=5.73 l=6
-XML1    PL    L1    SL1   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=155.3 ps=155.3
-XML2    PR    L1    SL2   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=155.3 ps=155.3
+XML1    PL    L1    SL1   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=154.35 ps=154.35
+XML2    PR    L1    SL2   VDD   sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4  nf=14 ad=21.75 as=21.75 pd=154.35 ps=154.35
 XMLC1   L1    VCP   PL    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 XMLC2   PG    VCP   PR    VDD   sky130_fd_pr__pfet_01v8     w=120 l=0.5  nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 

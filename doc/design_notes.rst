@@ -770,6 +770,13 @@ mean from 0.021 V to VDD. The follower's THD there is -69.68 dB against
 is weaker than the pair's width was balanced for at the five corners.
 Both misses at fs, 85 C stay in signoff/pending.
 
+In follow_op at ff_cold three inputs near 0.1 V and 0.25 V fell back to a
+transient operating point in the clean-clone CI run of commit 13ff90c, and
+each read the stage's gm about 5 % low, so one of them set the gm spread
+there (0.1008, against 0.095 over the other points). The sweep's
+iteration limit (itl2) is now 200, which leaves one such point (0.0974);
+at 500 the sweep ran for more than ten minutes and was stopped.
+
 The planted fault nmos_pair_summed_at_load described
 the old stage's slip and is replaced by sink_steering_gate_on_vss, which
 turns the steering copy off.
