@@ -845,7 +845,7 @@ from that CI run, as section 4.2 says.
 The model's agreement row and the mode change's analog timing come from
 the model fit of ``make spectrum`` on commit e0ef71b.
 
-The curves of section 5 were drawn by ``make curves`` on commit 43df524.
+The curves of section 5 were drawn by ``make curves`` started on commit 6790941.
 ``doc/records/`` comes from ``make sweep`` and ``make spectrum`` on commit e0ef71b, whose only
 uncommitted changes were the two sweep plots' gnuplot scripts, which the
 records note as uncommitted changes. The noise figures are the ``.noise``
