@@ -102,8 +102,8 @@ fet N XWFS   sky130_fd_pr__pfet_01v8        1  0.5   1   WF  FOL_ENB CSF WF
 fet N XWFU   sky130_fd_pr__pfet_01v8        2  0.15  1   WF  FOL_EN VDD VDD
 fet N XCFDN  sky130_fd_pr__nfet_01v8        1  0.15  1   CSF FOL_ENB VSS VSS
 
-# NMOS tail mirror in common centroid with the steering copy, its pull-down
-# and the CSN pull-up
+# NMOS tail mirror in common centroid, the steering copy beside it, its
+# pull-down and the CSN pull-up
 matched N sky130_fd_pr__nfet_01v8 2 10 VSS {- XMNTD XMNT XMNT XMNTD -} {
     XMNTD {80 NTD NTD VSS VSS}
     XMNT  {80 CSN NTD VSS VSS}
@@ -190,7 +190,6 @@ fet N XMT    sky130_fd_pr__pfet_01v8      120  1    12   CS  VBP TS  VDD abut
 fet N XML1   sky130_fd_pr__pfet_01v8_lvt  140  1.4  14   PL  L1  SL1 VDD abut
 fet N XML2   sky130_fd_pr__pfet_01v8_lvt  140  1.4  14   PR  L1  SL2 VDD abut
 set cursor [expr {$cursor + 0.7}]
-
 
 # Folding sinks and cascodes
 fet N XMNSW  sky130_fd_pr__nfet_01v8       40  0.15  4   NS  AMP_EN VSS VSS
