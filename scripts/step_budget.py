@@ -20,7 +20,9 @@ THRESHOLD = {
 }
 SHEET = 2.06e-2
 
-fets, resistors = [], []
+# Each item: name, label, parameter, its saved value's name, the moved value,
+# the step and the item's own sigma
+items = []
 for line in open(sys.argv[1]):
     words = line.split()
     if len(words) < 7 or not words[0].startswith("X"):
@@ -30,12 +32,18 @@ for line in open(sys.argv[1]):
         continue
     kind = model[0][len("sky130_fd_pr__"):]
     size = dict(re.findall(r"(\w+)=([\d.]+)", line))
+    name = words[0].lower()
+    if kind in THRESHOLD or kind == "res_high_po":
+        area = float(size["w"]) * float(size["l"])
     if kind in THRESHOLD:
-        sigma = THRESHOLD[kind] / (float(size["w"]) * float(size["l"])) ** 0.5
-        fets.append((words[0].lower(), kind, sigma))
+        items.append((name, kind, f"@m.xdut.xcore.{name}.msky130_fd_pr__{kind}[delvto]",
+                      "shift", "$shift + 1m", "1m", THRESHOLD[kind] / area ** 0.5))
     elif kind == "res_high_po":
-        sigma = SHEET / (float(size["w"]) * float(size["l"])) ** 0.5
-        resistors.append((words[0].lower(), sigma))
+        items.append((name, kind, f"@r.xdut.xcore.{name}.rbody[resistance]",
+                      "value", "$value*1.001", "1e-3", SHEET / area ** 0.5))
+
+# Resistors after the transistors
+items.sort(key=lambda item: item[1] == "res_high_po")
 
 out = sys.stdout.write
 out("""CITOB follower offset step, variance by device
@@ -61,22 +69,13 @@ let high = vdd_level - 0.3
 for end, level in (("low", "0.3"), ("high", "$&high")):
     out(f"\n* ---- IN at {'0.3 V' if end == 'low' else 'VDD - 0.3 V'} ----\n")
     out(f"alter vin dc = {level}\nop\nlet base = v(out) - v(in)\nset base_{end} = \"$&base\"\n")
-    for name, kind, _ in fets:
-        par = f"@m.xdut.xcore.{name}.msky130_fd_pr__{kind}[delvto]"
-        out(f"let shift = {par}\nset shift = \"$&shift\"\nalter {par} = $shift + 1m\nop\n")
-        out(f"let weight = (v(out) - v(in) - $base_{end})/1m\nset {end}_{name} = \"$&weight\"\n")
-        out(f"alter {par} = $shift\n")
-    for name, _ in resistors:
-        par = f"@r.xdut.xcore.{name}.rbody[resistance]"
-        out(f"let value = {par}\nset value = \"$&value\"\nalter {par} = $value*1.001\nop\n")
-        out(f"let weight = (v(out) - v(in) - $base_{end})/1e-3\nset {end}_{name} = \"$&weight\"\n")
-        out(f"alter {par} = $value\n")
+    for name, _, par, saved, moved, step, _ in items:
+        out(f"let {saved} = {par}\nset {saved} = \"$&{saved}\"\nalter {par} = {moved}\nop\n")
+        out(f"let weight = (v(out) - v(in) - $base_{end})/{step}\nset {end}_{name} = \"$&weight\"\n")
+        out(f"alter {par} = ${saved}\n")
 
 out("\n* ---- Shares of the step's sigma, mV ----\nlet total = 0\n")
-for name, kind, sigma in fets:
+for name, label, _, _, _, _, sigma in items:
     out(f"let share = 1000*($high_{name} - $low_{name})*{sigma:.4e}\nlet total = total + share^2\n")
-    out(f"echo \"share {name} {kind} $&share\"\n")
-for name, sigma in resistors:
-    out(f"let share = 1000*($high_{name} - $low_{name})*{sigma:.4e}\nlet total = total + share^2\n")
-    out(f"echo \"share {name} res_high_po $&share\"\n")
+    out(f"echo \"share {name} {label} $&share\"\n")
 out("let step_sigma_mv = sqrt(total)\nprint step_sigma_mv\n.endc\n.end\n")
