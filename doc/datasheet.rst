@@ -11,15 +11,16 @@ CITOB class-AB analog pad driver
 
 CITOB drives an on-chip analog signal off a SKY130 die. With UNITY low it is
 an inverting amplifier of gain -1 that takes a signal about mid-supply and
-drives 1.2 Vpp into 10 kOhm in parallel with 20 pF with THD below -80 dB at
-every corner. A floating complementary pair in the folded cascode sets both
-output gate drives and holds the output stage's quiescent current in a
-translinear loop. With UNITY high the same pins make a unity-gain follower of
-IN, whose complementary input stage works from rail to rail, with THD below
--72 dB at 1.2 Vpp. In power-down the output is at high impedance and the
-supply current stays below 1 uA. A wake-up sequencer releases the bias, the
-amplifier and the output in turn on fixed clock counts and raises READY once
-the output is valid, and drops READY while a change of UNITY settles.
+drives 1.2 Vpp into 10 kOhm in parallel with 20 pF with THD of -83.7 dB or
+better at every corner. A floating complementary pair in the folded cascode
+sets both output gate drives and holds the output stage's quiescent current
+in a translinear loop. With UNITY high the same pins make a unity-gain
+follower of IN, whose complementary input stage works from rail to rail, with
+THD of -71.0 dB or better at 1.2 Vpp. In power-down the output is at high
+impedance and the supply current stays below 1 uA. A wake-up sequencer
+releases the bias, the amplifier and the output in turn on fixed clock counts
+and raises READY once the output is valid, and drops READY while a change of
+UNITY settles.
 
 .. code-block:: text
 
@@ -86,7 +87,8 @@ The top cell citob has the pins below. Logic levels are in the VDD domain.
        IN, synchronised to CLK
    * - READY
      - output
-     - high once OUT is valid after a wake-up or a change of UNITY
+     - high once OUT is valid, with VDD in range, after a wake-up or a change
+       of UNITY
 
 3 Operating conditions
 ======================
@@ -164,20 +166,23 @@ power-down, and READY is low while the change settles (section 6).
 4 Electrical characteristics
 ============================
 
-Each table gives a figure's least, typical and greatest value over the
-five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
-(1.62 V, -40 C and 85 C, slow devices, high resistance and capacitance), and
-ff_cold and ff_hot (1.98 V, fast devices, low resistance and capacitance).
-Typical is tt. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
-parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from the
-named bench of ``signoff/citob.toml`` on the extracted core with the other
-blocks as schematics.
+The figures come from the clean-clone CI run of commit 13ff90c (section 9),
+which gives each row's worst value over the corners that the row names,
+from the five corners of the specification: tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.62 V, -40 C and 85 C, slow devices, high resistance and
+capacitance), and ff_cold and ff_hot (1.98 V, fast devices, low resistance
+and capacitance). Each worst value stands in the Min or Max column, on the
+side where the figure grows worse, and a column for which the run gives
+no figure is left empty. A row judged at tt alone gives its figure as
+typical. Unless a row says otherwise, the load is 10 kOhm to VDD/2 in
+parallel with 20 pF, IN comes through 100 Ohm, and the figure comes from
+the named bench of ``signoff/citob.toml`` on the extracted core with the
+other blocks as schematics.
 
 4.1 Inverting mode
 ------------------
 
-The figures below are those of UNITY low, from the clean-clone CI run of
-commit 333daaa (section 9).
+The table gives the figures with UNITY low.
 
 .. list-table::
    :header-rows: 1
@@ -191,134 +196,71 @@ commit 333daaa (section 9).
      - Limit
      - Bench, netlist
    * - THD, 10 kHz, 1.2 Vpp
-     - -77.3
-     - -73.8
-     - -71.1
+     -
+     - -94.50
+     - -83.71
      - dB
      - -60 max
      - thd, extracted
    * - THD, 10 kHz, 1.4 Vpp
-     - -78.1
-     - -74.5
-     - -70.7
+     -
+     -
+     - -76.29
      - dB
      - -60 max (stretch)
      - thd, extracted
-   * - Output swing at THD of -60 dB
-     - 1.52
-     - 1.72
-     - 1.93
-     - Vpp
-     -
-     - swing, extracted
-   * - Output clipping level, distance from each rail
-     - 7
-     -
-     - 28
-     - mV
-     -
-     - model fit, extracted
    * - Signed gain, woken by the sequencer, 50 Ohm source
-     - -0.99987
-     - -0.99985
-     - -0.99978
+     -
+     - -0.9998
+     - -0.9998
      -
      - -1.01 to -0.99
      - system, extracted
    * - Output noise, 100 Hz to 1 MHz
-     - 71.4
-     - 78.6
-     - 85.9
+     -
+     -
+     - 67.69
      - uVrms
      - 150 max
      - noise, extracted
    * - Input offset, sigma, untrimmed (30 samples)
      -
-     - 1.90
+     - 1.514
      -
      - mV
      - 4 max
      - offset, extracted
    * - Phase margin, 50 pF
-     - 64.4
-     - 65.0
-     - 66.3
+     - 59.88
+     -
+     -
      - deg
      - 55 min
      - stb, extracted
    * - Gain margin, 50 pF
-     - 17.2
-     - 17.9
-     - 18.6
+     - 14.26
+     -
+     -
      - dB
      - 10 min
      - stb, extracted
-   * - Loop unity-gain frequency
-     - 1.65
-     - 2.04
-     - 2.57
-     - MHz
+   * - Slew rate, rising, 20% to 80% of a 1.2 V step, model fit
+     - 2.555
      -
-     - ugf, extracted
-   * - Closed-loop bandwidth, -3 dB
-     - 2.35
-     - 2.98
-     - 3.80
-     - MHz
      -
-     - ugf, extracted
-   * - Slew rate, rising, 20% to 80% of a 1.2 V step
-     - 2.51
-     - 3.00
-     - 3.40
-     - V/us
-     -
-     - slew, extracted
-   * - Slew rate, falling
-     - 2.35
-     - 2.96
-     - 3.45
-     - V/us
-     -
-     - slew, extracted
-   * - Slew rate, rising, model fit
-     - 2.51
-     - 3.00
-     - 3.40
      - V/us
      - 2 min
      - model fit, extracted
-   * - Settling to 0.1% of a 1.2 V step, 20 pF
-     - 437
-     - 615
-     - 760
-     - ns
-     -
-     - settle, extracted
-   * - Settling to 0.1% of a 1.2 V step, 50 pF
-     - 518
-     - 519
-     - 672
-     - ns
-     -
-     - settle, extracted
    * - PSRR, VDD to OUT, 1 kHz
-     - 73.5
-     - 75.4
-     - 77.2
+     - 73.64
+     -
+     -
      - dB
      - 70 min
      - psrr, extracted
-   * - PSRR, VDD to OUT, 100 kHz
-     - 33.8
-     - 35.9
-     - 37.9
-     - dB
-     -
-     - psrr, extracted
    * - Supply current, bias included
      -
-     - 201
+     - 204.6
      -
      - uA
      - 400 max
@@ -326,74 +268,63 @@ commit 333daaa (section 9).
    * - Supply current in power-down, whole IP, ff_hot
      -
      -
-     - 0.130
+     - 0.05159
      - uA
      - 1 max
      - pd, extracted, sequencer as kit cells
    * - Share of the running clock in power-down, ff_hot
      -
      -
-     - 0.81
+     - 0.8129
      - nA
      -
      - clock_share, kit cells
    * - Sequencer leakage in power-down, cross-check
      -
      -
-     - 0.55
+     - 0.5486
      - uA
      -
      - flow, Liberty at 100 C
    * - Wake-up, PD released to READY with OUT settled
-     - 7.152
-     - 7.152
+     -
+     -
      - 7.152
      - us
      - 10 max
      - wake, extracted
-   * - Start-up from zero supply, PD low
-     - 4.15
-     - 4.15
-     - 5.05
-     - us
-     - 10 max
-     - startup, extracted
-   * - Start-up from zero supply, PD high, after release
-     - 7.152
-     - 7.152
+   * - Start-up from zero supply, VDD ramped from 0 V in 10 us, READY timed
+       from the ramp's end (PD low) or from PD's release (PD high)
+     -
+     -
      - 7.152
      - us
      - 10 max
      - startup, extracted
    * - Model THD against the transistors, 1.2 Vpp
-     - 0.19
-     - 1.50
-     - 1.57
+     -
+     -
+     - 1.831
      - dB
      - 6 max
      - model, model and extracted
 
 The power-down current is that of the whole IP, with the sequencer
 simulated as the kit cells that Yosys maps it onto, averaged over a
-period of a 1.2 Vpp, 10 kHz sine on IN (0.1269 uA with UNITY high). The
-sequencer's cells draw 6.7 nA of it. The clock stops at its first gate in
-power-down, and the current that it adds while it runs is given beside.
+period of a 1.2 Vpp, 10 kHz sine on IN. The clock stops at its first gate
+in power-down, and the current that it adds while it runs is given beside.
 The routed sequencer's Liberty power report on the kit's ff 100 C 1.95 V
-library gives 0.55 uA for the sequencer alone, 36 times the simulated
-cells, and is kept only as a cross-check (design notes 6.13). The clipping levels are the DC transfer's extremes with
-IN driven to each rail. The settling benches at ss_cold and ff_cold find
-their operating point only through ngspice's transient fallback. Their
-records were read and hold OUT within 1 uV of VCM - 0.6 V for the
-microsecond before the step. PSRR at 1 kHz is bounded at 70 dB at every
-corner since the floating pair's left-branch copy was narrowed, which keeps
-the left branch driven at ff_hot (design review, G1).
+library gives the sequencer alone ten times the whole IP's simulated
+current, so it is kept only as a cross-check (design notes 6.13).
+PSRR at 1 kHz is bounded at 70 dB at every corner since the floating
+pair's left-branch copy was narrowed, which keeps the left branch driven
+at ff_hot (design review, G1).
 
 4.2 Follower mode
 -----------------
 
-The figures below are those of UNITY high, from a ``signoff sim`` run of
-commit e0ef71b on the benches named (section 9). The limits are the
-project's own for this mode.
+The table gives the figures with UNITY high. The limits are the project's
+own for this mode.
 
 .. list-table::
    :header-rows: 1
@@ -407,23 +338,23 @@ project's own for this mode.
      - Limit
      - Bench, netlist
    * - THD, 10 kHz, 1.2 Vpp
-     - -79.7
-     - -76.5
-     - -72.4
+     -
+     -
+     - -71.05
      - dB
      - -70 max
      - thd, extracted
    * - THD, 10 kHz, 1.4 Vpp
-     - -80.2
-     - -77.2
-     - -71.3
+     -
+     -
+     - -70.75
      - dB
      -
      - thd, extracted
    * - THD, 20 kHz, 1.2 Vpp
-     - -71.1
-     - -67.6
-     - -65.1
+     -
+     -
+     - -65.06
      - dB
      -
      - thd, extracted
@@ -436,29 +367,29 @@ project's own for this mode.
      - -60 max
      - thd, extracted
    * - Offset, OUT - IN at VCM, nominal
-     - -0.021
-     - -0.004
-     - 0.002
+     - -0.0214
+     -
+     -
      - mV
      -
      - follow_offset, extracted
    * - Offset, sigma (30 samples)
      -
-     - 0.63
+     - 0.630
      -
      - mV
      -
      - follow_offset, extracted
    * - Offset step between the pairs at the handover, sigma (30 samples)
      -
-     - 0.50
+     - 0.500
      -
      - mV
      - 0.7 max
      - follow_offset, extracted
    * - Offset shift, IN from 0.2 V to VDD - 0.2 V, nominal
-     - 0.022
-     - 0.026
+     -
+     -
      - 0.306
      - mV
      - 1 max
@@ -471,99 +402,99 @@ project's own for this mode.
      -
      - follow_op, schematic
    * - Input stage's gm spread, IN from 0 to VDD
-     - 0.060
-     - 0.085
-     - 0.104
+     -
+     -
+     - 0.101
      -
      - 0.15 max
      - follow_op, schematic
    * - Handover, from VDD/2
-     - 6.4
-     - 15.9
-     - 23.8
+     - 7.7
+     -
+     - 25.4
      - mV
      -
      - follow_op, schematic
    * - Phase margin, 50 pF, worst of nine inputs from 0.2 V to VDD - 0.2 V
-     - 57.6
-     - 61.6
-     - 65.5
+     - 57.58
+     -
+     -
      - deg
      - 55 min
      - follow_loop, extracted
    * - Gain margin, 50 pF, worst of nine inputs
-     - 12.2
-     - 14.0
-     - 15.0
+     - 12.17
+     -
+     -
      - dB
      - 10 min
      - follow_loop, extracted
    * - Loop crossover spread over nine inputs, from the mean
-     - 0.068
-     - 0.068
-     - 0.080
+     -
+     -
+     - 0.1045
      -
      - 0.15 max
      - follow_loop, extracted
    * - Slew rate, rising, 20% to 80% of a 1.2 V step
-     - 1.08
-     - 1.29
-     - 1.52
+     - 0.966
+     -
+     -
      - V/us
      -
      - slew, extracted
    * - Slew rate, falling
-     - 1.29
-     - 1.53
-     - 1.74
+     - 1.312
+     -
+     -
      - V/us
      -
      - slew, extracted
    * - Settling to 0.1% of a rising 1.2 V step, 20 pF
-     - 950
-     - 1108
-     - 1288
+     -
+     -
+     - 1362
      - ns
      -
      - settle, extracted
    * - Settling to 0.1% of a rising 1.2 V step, 50 pF
-     - 922
-     - 1086
-     - 1276
+     -
+     -
+     - 1438
      - ns
      -
      - settle, extracted
    * - Output noise, 100 Hz to 1 MHz, IN at VCM
-     - 32.7
-     - 37.2
-     - 40.6
+     -
+     -
+     - 27.90
      - uVrms
      -
      - noise, extracted
    * - PSRR, VDD to OUT, 1 kHz
-     - 71.5
-     - 73.3
-     - 75.6
+     - 71.59
+     -
+     -
      - dB
      -
      - psrr, extracted
    * - Supply current, IN at VCM
-     - 184
-     - 227
-     - 271
+     -
+     -
+     - 253.7
      - uA
      -
      - iq, extracted
-   * - Supply current, IN at VCM - 0.3 V and VCM + 0.3 V, tt
-     - 204
+   * - Supply current, IN at VCM - 0.3 V, VCM and VCM + 0.3 V, tt
      -
-     - 234
+     -
+     - 234.3
      - uA
      - 400 max
      - iq, extracted
    * - Supply current added to the inverting mode's, IN at VCM + 0.3 V, tt
      -
-     - 29.7
+     - 29.75
      -
      - uA
      - 40 max
@@ -571,30 +502,25 @@ project's own for this mode.
    * - Supply current in power-down, whole IP, ff_hot
      -
      -
-     - 0.127
+     - 0.04848
      - uA
      - 1 max
      - pd, extracted, sequencer as kit cells
    * - Model THD against the transistors, 1.2 Vpp
-     - 0.35
-     - 0.35
-     - 1.79
+     -
+     -
+     - 2.591
      - dB
      - 6 max
      - model, model and extracted
 
-The offset is read on a slow ramp of IN and holds the ramp's lag of about
-20 uV. The input stage's gm is a device quantity, so it is read on the
-schematic, whose DC operating point the capacitance-only extraction leaves
-unchanged. The THD, offset, loop and supply-current rows above come from
-``signoff sim`` of thd, follow_offset, follow_loop and iq on the extracted
-core of commit 6f8b6d8, whose NMOS pair folds straight into the load's
-nodes (design notes 6.18). The follower slews at less than half the
-inverting mode's rate, since its Miller capacitance is doubled. The
-rising-edge pause at the handover of design notes 6.16 was measured on
-the mirrored stage, and the slew and settling rows are those of commit
-e0ef71b. The power-down current is that of the clean-clone CI run of
-commit fabe8ac.
+The offset is read on a slow ramp of IN and includes the ramp's lag. The
+input stage's gm is a device quantity, so it is read on the schematic,
+whose DC operating point the capacitance-only extraction leaves
+unchanged. The follower slews at less than half the inverting mode's
+rate, since its Miller capacitance is doubled. The rising-edge pause at
+the handover of design notes 6.16 was measured on the earlier input stage
+with mirrors and has not been measured on the present one.
 
 5 Typical curves
 ================
@@ -636,8 +562,7 @@ pictures are generated and committed with their scripts.
 
 .. figure:: noise_density.png
 
-   Output noise density, inverting mode, 441.5 nV/rtHz at 1 kHz and
-   86.4 nV/rtHz at 100 kHz.
+   Output noise density, inverting mode.
 
 .. figure:: wake.png
 
@@ -661,7 +586,11 @@ so the clock toggles no internal node. The bias shunts
 pull every bias gate to its rail and sink IREF to VSS, the output gates are
 pulled to the rails, and the feedback switch opens, so OUT is at high
 impedance and the load returns it to VDD/2. The power-on reset holds the
-same state until VDD is high enough for the bias and the logic.
+same state while VDD rises and releases the sequencer below the supply
+range, so READY marks a valid OUT only while VDD is within 1.62 to 1.98 V.
+A supply that rises more slowly than the wake sequence can raise READY
+while OUT is not yet valid. Where READY must be trusted while the supply
+rises, PD must be held high until VDD is in range.
 
 When PD falls, the release passes a two-stage synchroniser, and a
 saturating counter then sets each enable at its count. The table gives the
@@ -692,10 +621,11 @@ counts and their times at 10 MHz.
      - 7.2 us
      - OUT valid
 
-At and after READY, OUT stays within 0.002 mV of its final value at every
-corner (wake bench, worst at ss_hot). At tt it settles about 0.5 us after
-OUT_EN (wake curve of section 5). The bias settling times are the model
-fit's time from BIAS_EN to the last bias line entering a 1% band.
+At and after READY, OUT stays within 0.0016 mV of its final value at every
+corner (wake bench, worst at ss_cold in the run of section 9). At tt it
+settles about 0.5 us after OUT_EN (wake curve of section 5). The bias
+settling times are the model fit's time from BIAS_EN to the last bias line
+entering a 1% band.
 
 A change of UNITY while awake passes a two-stage synchroniser of its own.
 READY falls on the second clock edge after it, and the count restarts at
@@ -762,11 +692,11 @@ synchronised copy that the sequencer gives the analog blocks.
 ------------------
 
 VCM drives MOS gates only and carries no DC current. Its source impedance
-adds its own thermal noise to OUT with the noise gain of 2, about 26 uVrms
-over 100 Hz to 1 MHz for 10 kOhm at 27 C. The block benches feed VCM
-through 5 kOhm and the system benches through 10 kOhm, so every figure above
-includes that noise. A source impedance above 10 kOhm has not been
-characterised.
+adds its own thermal noise to OUT with the noise gain of 2, which 4kTR puts
+at about 26 uVrms over 100 Hz to 1 MHz for 10 kOhm at 27 C. The block
+benches feed VCM through 5 kOhm and the system benches through 10 kOhm, so
+every figure above includes that noise. A source impedance above 10 kOhm has
+not been characterised.
 
 IREF is 10 uA into an NMOS diode at about one threshold above VSS. In
 power-down a switch shunts IREF to VSS, so the reference must tolerate its
@@ -774,8 +704,7 @@ output being held near 0 V. The supply current figures do not include IREF.
 
 The load is rated at 10 kOhm or more to VDD/2 and up to 50 pF. A load
 returned to VSS or VDD draws DC current through the output devices and
-shifts the clipping levels, and it has not been characterised. The output
-holds 1.2 Vpp at THD below -80 dB at every corner, and 1.4 Vpp below -75 dB.
+shifts the clipping levels, and it has not been characterised.
 
 7.2 Follower mode
 -----------------
@@ -784,20 +713,17 @@ With UNITY high, IN drives MOS gates and the 20 kOhm input resistor, which
 carries no current while OUT follows IN, so the source sees a high
 impedance at DC. VCM still sets the handover between the input pairs, so
 it must be present in this mode too. The input may reach either rail, and
-OUT follows it to within 4 to 6 mV of VDD and 7 to 19 mV of VSS (the model
-fit's DC ramp with IN at each rail).
+OUT follows it until the output stage clips near each rail.
 
 Every input crossing mid-supply moves the input stage's tail from one pair
-to the other. The step of offset between the pairs (0.50 mV sigma) and the
-transconductance's bump at the handover set the THD, about -74 dB at tt and
--66 dB in the worst of 90 mismatch samples. With its tables bridged across
-the handover the model gives 1.3 to 36 dB less THD up to 1.4 Vpp, so a
-signal that stays more than 0.15 V on one side of VCM can be expected to
-distort less. That case has not been simulated on the transistors. The
-follower slews at 1.08 V/us at
-worst, so a full 1.2 Vpp sine stays below its slew limit up to about
-290 kHz. The supply current rises with IN above mid-supply, by 30 uA at
-VCM + 0.3 V at tt, where the switch takes the tail to VSS.
+to the other. The step of offset between the pairs and the
+transconductance's bump at the handover set the follower's THD (section
+4.2). A signal that stays on one side of the handover does not cross it
+and can be expected to distort less, but that case has not been simulated
+on the transistors. The follower slews at 0.966 V/us at worst, so a full
+1.2 Vpp sine stays below its slew limit up to about 256 kHz. The supply
+current rises with IN above mid-supply, by 29.75 uA at VCM + 0.3 V at tt,
+where the switch takes the tail to VSS.
 
 8 Layout
 ========
@@ -822,31 +748,30 @@ and the power-down figure simulates its Yosys mapping as kit cells.
 9 Sources of the figures
 ========================
 
-Section 4.1 gives the inverting mode of the present circuit, with the
-follower's stage idle, from the clean-clone CI run of commit 333daaa, whose
-``make test`` took 831 s and ended SIGNOFF PASS for citob_core and
-citob_schematic and SIGNOFF OPEN for citob, with the follower's offset step
-as its one open row. The power-down rows are the exception. They come from
-the clean-clone CI run of commit fabe8ac, where the pd bench wakes the IP
-with the sequencer as kit cells before power-down and averages the supply
-current over 100 us. The offset's sigma is 1.90 mV in the CI run of commit
-333daaa. The extracted core draws one mismatch value a device, and the draws
-moved with the follower's devices (2.07 mV in the CI run of commit c3fc467,
-and 1.99 mV over 200 samples at tt there).
+Sections 1, 4 and 7 take every simulated figure from the clean-clone CI
+run of commit 13ff90c, whose figures the README also gives. Its ``make test`` ran
+``signoff run`` on each configuration in 1,181 s of wall time on 8 cores,
+and citob, citob_core and citob_schematic ended SIGNOFF PASS. Since that
+commit the circuits have changed only in the junction sizes of four
+devices of the core's schematic, which the extracted core takes from its
+layout instead (commit 8621738). The rows on the extracted core are
+therefore those of the present circuit. The rows read on the schematic
+(the follower's gm, its spread, its input range and the handover) come
+from the schematic as it was before that change, and before follow_op's
+iteration limit was raised.
 
-Section 4.2 comes from ``signoff sim`` runs of commit e0ef71b without
-mismatch samples, on the benches thd, follow_loop, slew, settle, noise,
-psrr and iq of ``signoff/citob.toml``, follow_offset with its 30 samples,
-and follow_op of ``signoff/citob_schematic.toml``. The worst figure of
-each follower row that the README quotes from the clean-clone CI run of
-commit fabe8ac comes out the same to the printed digits, since the circuit
-did not change. The mismatch THD and the power-down current are taken
-from that CI run, as section 4.2 says.
-The model's agreement row and the mode change's analog timing come from
-the model fit of ``make spectrum`` on commit e0ef71b.
+Of that run only the figures that the README gives were kept, mostly each
+row's worst, so no other least or typical value is given. The datasheet
+rows of ``signoff/citob.toml`` whose values that run printed but did not
+keep (output swing at THD of -60 dB, loop unity-gain frequency,
+closed-loop bandwidth, and the inverting mode's slew rate, settling and
+PSRR at 100 kHz on the transistors) are not given, nor are the clipping
+levels of the model fit.
 
-The curves of section 5 were drawn by ``make curves`` started on commit 6790941.
-``doc/records/`` comes from ``make sweep`` and ``make spectrum`` on commit e0ef71b, whose only
+The mode change's analog timing in section 6 comes from the model fit of
+``make spectrum`` on commit e0ef71b. The curves of section 5 were drawn by
+``make curves`` started on commit 6790941. ``doc/records/`` comes from
+``make sweep`` and ``make spectrum`` on commit e0ef71b, whose only
 uncommitted changes were the two sweep plots' gnuplot scripts, which the
 records note as uncommitted changes. The noise figures are the ``.noise``
 analysis of the amplifier with its enables held static, as ngspice has no

@@ -111,8 +111,9 @@ it and the figure that the run gave.
 2 Cases from the second review
 ==============================
 
-Both cases held for the plan, whose benches left the level of IN open and
-did not tie settling to the READY edge.
+C1 and C2 held for the plan, whose benches left the level of IN open and
+did not tie settling to the READY edge, and C3 was found later on the built
+IP.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +143,12 @@ did not tie settling to the READY edge.
        the READY time of a settled output
      - wake, every corner, row ready_valid: largest error at and after READY
        1.1 uV (ss_hot)
+   * - C3
+     - The power-on reset releases below 1.62 V, so READY can precede a
+       valid OUT on a slow supply rise
+     - low
+     - Stated in the datasheet, with PD held high until VDD is in range
+     - None, startup ramps in 10 us
 
 3 Review of the first cut
 =========================

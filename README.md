@@ -73,7 +73,7 @@ The top cell citob has these pins. Logic levels are in the VDD domain.
 | CLK | input | 10 MHz sequencer clock |
 | PD | input | power-down, active high, asynchronous |
 | UNITY | input | low for the inverting amplifier of gain -1, high for the unity-gain follower; synchronised to CLK |
-| READY | output | high once OUT is valid after a wake-up or a change of UNITY |
+| READY | output | high once OUT is valid, with VDD in range, after a wake-up or a change of UNITY |
 
 ## 1 Results
 
@@ -89,8 +89,8 @@ ss_hot, ff_cold, ff_hot), and the corner column says where it fell. In
 `signoff/citob.toml` every bench simulates citob_core as extracted from its
 layout (capacitance only), with the other blocks as schematics. The rows in
 `signoff/citob_schematic.toml` read device quantities, so they run on the
-schematic. The datasheet (`doc/datasheet.rst`) gives least, typical and
-greatest values of both modes, and the design review gives the
+schematic. The datasheet (`doc/datasheet.rst`) gives both modes' figures
+from this run with their conditions, and the design review gives the
 inverting mode's rows before and after the follower stage was added.
 
 The specification's rows, all in the inverting mode (UNITY low):
@@ -105,7 +105,7 @@ The specification's rows, all in the inverting mode (UNITY low):
 | Quiescent supply current | 400 uA max | extracted core | 204.6 uA | tt | met |
 | Power-down supply current, whole IP, sequencer as kit cells | 1 uA max | extracted core | 0.05159 uA | ff_hot | met |
 | Wake-up, PD release to READY, OUT settled | 10 us max | extracted core | 7.152 us | ss_cold | met |
-| Start-up from zero supply, PD low and high | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
+| Start-up from zero supply, VDD ramped from 0 V in 10 us, READY timed from the ramp's end (PD low) or PD's release (PD high) | 10 us max | extracted core | 7.152 us | ss_cold, PD high | met |
 | Signed gain, sequencer in d_cosim, typical | -1.01 to -0.99 | extracted core | -0.9998 | tt | met |
 | Signed gain, sequencer in d_cosim | -1.01 to -0.99 | extracted core | -0.9998 | ff_hot | met |
 | Model THD against the transistors, 1.2 Vpp | 6 dB max | model, extracted core | 1.831 dB | tt | met |
