@@ -748,25 +748,25 @@ and the power-down figure simulates its Yosys mapping as kit cells.
 9 Sources of the figures
 ========================
 
-Sections 1, 4 and 7 take every simulated figure from the clean-clone CI
-run of commit 13ff90c, whose figures the README also gives. Its ``make test`` ran
-``signoff run`` on each configuration in 1,181 s of wall time on 8 cores,
-and citob, citob_core and citob_schematic ended SIGNOFF PASS. Since that
-commit the circuits have changed only in the junction sizes of four
+Sections 1, 4 and 7 take every simulated figure from the clean-clone CI run
+of commit 13ff90c, whose figures the README also gives. Its ``make test``
+ran ``signoff run`` on each configuration in 1,181 s of wall time on 8
+cores, and citob, citob_core and citob_schematic ended SIGNOFF PASS. Since
+that commit the circuits have changed only in the junction sizes of four
 devices of the core's schematic, which the extracted core takes from its
 layout instead (commit 8621738). The rows on the extracted core are
-therefore those of the present circuit. The rows read on the schematic
-(the follower's gm, its spread, its input range and the handover) come
-from the schematic as it was before that change, and before follow_op's
-iteration limit was raised.
+therefore those of the present circuit. The rows read on the schematic (the
+follower's gm, its spread, its input range and the handover) come from the
+schematic as it was before that change, and before follow_op's iteration
+limit was raised.
 
-Of that run only the figures that the README gives were kept, mostly each
-row's worst, so no other least or typical value is given. The datasheet
-rows of ``signoff/citob.toml`` whose values that run printed but did not
-keep (output swing at THD of -60 dB, loop unity-gain frequency,
-closed-loop bandwidth, and the inverting mode's slew rate, settling and
-PSRR at 100 kHz on the transistors) are not given, nor are the clipping
-levels of the model fit.
+Of that run only the figures that the README gives were kept, and section 4
+says how its tables place them. The datasheet rows of
+``signoff/citob.toml`` whose values that run printed but did not keep
+(output swing at THD of -60 dB, loop unity-gain frequency, closed-loop
+bandwidth, and the inverting mode's slew rate, settling and PSRR at 100 kHz
+on the transistors) are not given, nor are the clipping levels of the model
+fit.
 
 The mode change's analog timing in section 6 comes from the model fit of
 ``make spectrum`` on commit e0ef71b. The curves of section 5 were drawn by
